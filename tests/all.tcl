@@ -1,0 +1,212 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+set cases [file join $root tests cases]
+set post [file join $root tools post.tcl]
+
+proc pi {} { expr {acos(-1)} }
+
+proc poles {gain frequency corners} {
+    set value [list $gain 0.0]
+    foreach corner $corners {
+        set value [measure::cdiv $value [list 1.0 [expr {$frequency/$corner}]]]
+    }
+    return $value
+}
+
+proc sweep {gain corners {sign 1}} {
+    set frequencies {}
+    set gains {}
+    for {set point 0} {$point <= 200} {incr point} {
+        set frequency [expr {10**(-2 + $point/20.0)}]
+        lappend frequencies $frequency
+        lassign [poles $gain $frequency $corners] re im
+        lappend gains [list [expr {$sign*$re}] [expr {$sign*$im}]]
+    }
+    list $frequencies $gains
+}
+
+# exact margin of a pole-only loop, by bisection on the magnitude
+proc exact_margin {gain corners} {
+    set low 1e-3
+    set high 1e9
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low*$high)}]
+        if {[measure::cabs [poles $gain $middle $corners]] > 1} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set phase 0.0
+    foreach corner $corners {
+        set phase [expr {$phase - atan($low/$corner)*180/[pi]}]
+    }
+    expr {180 + $phase}
+}
+
+proc write_tone {path signal} {
+    set channel [open $path w]
+    puts $channel "time vin vout"
+    for {set step 0} {$step <= 6000} {incr step} {
+        set time [expr {$step*25e-6}]
+        puts $channel "$time [expr {0.001*sin(2*[pi]*40*$time)}] [apply $signal $time]"
+    }
+    close $channel
+}
+
+proc run_post {args} {
+    global post
+    exec tclsh $post {*}$args 2>@1
+}
+
+proc figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+        error "no $name in: $text"
+    }
+    return $value
+}
+
+# phase margin
+
+test margin-one-pole {single pole: about 90 degrees} -body {
+    lassign [sweep 100.0 {10.0}] frequencies gains
+    lassign [measure::phase_margin $frequencies $gains] margin unity
+    list [expr {abs($margin - [exact_margin 100.0 {10.0}]) < 0.5}] [expr {abs($unity/1000.0 - 1) < 0.02}]
+} -result {1 1}
+
+test margin-two-pole {two poles: 51.8 degrees at 786 Hz} -body {
+    lassign [sweep 1000.0 {1.0 1000.0}] frequencies gains
+    lassign [measure::phase_margin $frequencies $gains] margin unity
+    list [expr {abs($margin - [exact_margin 1000.0 {1.0 1000.0}]) < 0.5}] [expr {abs($margin - 51.8) < 0.5}] [expr {abs($unity/786.0 - 1) < 0.02}]
+} -result {1 1 1}
+
+test margin-unstable {three poles past -180: the margin stays negative} -body {
+    lassign [sweep 1000.0 {1.0 10.0 100.0}] frequencies gains
+    lassign [measure::phase_margin $frequencies $gains] margin
+    list [expr {$margin < -30}] [expr {abs($margin - [exact_margin 1000.0 {1.0 10.0 100.0}]) < 1.0}]
+} -result {1 1}
+
+test margin-swapped-sign {positive feedback is refused, not read as 250 degrees} -body {
+    lassign [sweep 1000.0 {1.0 1000.0} -1] frequencies gains
+    measure::phase_margin $frequencies $gains
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test margin-no-crossing {a loop that stays above 0 dB fails} -body {
+    lassign [sweep 1e12 {1.0}] frequencies gains
+    measure::phase_margin $frequencies $gains
+} -returnCodes error -match glob -result {*never crosses*}
+
+test margin-below-unity {a loop below 0 dB from the start fails} -body {
+    lassign [sweep 0.5 {1.0}] frequencies gains
+    measure::phase_margin $frequencies $gains
+} -returnCodes error -match glob -result {*below 0 dB*}
+
+# double injection
+
+test middlebrook-ideal {infinite current ratio leaves the voltage ratio} -body {
+    lassign [measure::middlebrook {5.0 0.0} {1e12 0.0}] re im
+    list [expr {abs($re - 5.0) < 1e-6}] [expr {abs($im) < 1e-6}]
+} -result {1 1}
+
+test middlebrook-loaded {finite source and load impedance give back T} -body {
+    set loop {3.0 -4.0}
+    set ratio 0.5
+    lassign $loop lr li
+    set tv [list [expr {$lr*(1 + $ratio) + $ratio}] [expr {$li*(1 + $ratio)}]]
+    set ti [list [expr {$lr*(1 + 1/$ratio) + 1/$ratio}] [expr {$li*(1 + 1/$ratio)}]]
+    lassign [measure::middlebrook $tv $ti] re im
+    list [expr {abs($re - 3.0) < 1e-9}] [expr {abs($im + 4.0) < 1e-9}]
+} -result {1 1}
+
+# tone, gain and distortion
+
+test tone-amplitude {1.5 V at 40 Hz beside an offset and a 120 Hz tone} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step*12.5e-6}]
+        lappend times $time
+        lappend values [expr {0.3 + 1.5*sin(2*[pi]*40*$time + 0.4) + 0.2*sin(2*[pi]*120*$time)}]
+    }
+    expr {abs([measure::tone $times $values 40 0 2] - 1.5) < 0.002}
+} -result 1
+
+test tone-short-record {a window past the record fails} -body {
+    measure::tone {0 0.01 0.02} {0 1 0} 40 0 2
+} -returnCodes error -match glob -result {*record covers*}
+
+test thd-known {1% second and 0.5% third harmonic give 1.118%} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 8000} {incr step} {
+        set time [expr {$step*12.5e-6}]
+        set phase [expr {2*[pi]*40*$time}]
+        lappend times $time
+        lappend values [expr {sin($phase) + 0.01*sin(2*$phase) + 0.005*sin(3*$phase + 1)}]
+    }
+    expr {abs([measure::thd $times $values 40 0 4] - 1.118) < 0.005}
+} -result 1
+
+test post-gain {a 10x output reads 20 dB} -setup {
+    set path [makeFile {} tone.txt]
+    write_tone $path {{time} {expr {0.3 - 0.01*sin(2*acos(-1)*40*$time)}}}
+} -body {
+    expr {abs([figure [run_post gain $path] gain_db] - 20.0) < 0.01}
+} -result 1
+
+test post-thd {harmonic-free output reads near zero, 2% second reads 2} -setup {
+    set clean [makeFile {} clean.txt]
+    set bent [makeFile {} bent.txt]
+    write_tone $clean {{time} {expr {0.3 + 0.01*sin(2*acos(-1)*40*$time)}}}
+    write_tone $bent {{time} {expr {0.3 + 0.01*sin(2*acos(-1)*40*$time) + 0.0002*sin(4*acos(-1)*40*$time)}}}
+} -body {
+    list [expr {[figure [run_post thd $clean] thd_pct] < 0.01}] [expr {abs([figure [run_post thd $bent] thd_pct] - 2.0) < 0.02}]
+} -result {1 1}
+
+# worst of two
+
+test worst-both-orders {the larger magnitude wins in either order} -body {
+    list [measure::worst {3.0 -5.0}] [measure::worst {-5.0 3.0}] [measure::worst {12.0 4.0}] [measure::worst {4.0 12.0}]
+} -result {-5.0 -5.0 12.0 12.0}
+
+test worst-empty {nothing to compare fails} -body {
+    measure::worst {}
+} -returnCodes error -match glob -result {*nothing*}
+
+test post-worst {the startup figure is the worse of two runs} -setup {
+    set path [makeFile "run vocm_error_mv\n0 4.0\n1 11.5\n" worst.txt]
+    set reversed [makeFile "run vocm_error_mv\n0 11.5\n1 4.0\n" reversed.txt]
+} -body {
+    list [figure [run_post worst vocm_error_mv $path] vocm_error_mv] [figure [run_post worst vocm_error_mv $reversed] vocm_error_mv]
+} -result {11.500 11.500}
+
+# inputs that must fail
+
+test table-missing {a missing record fails} -body {
+    run_post loop [file join $cases no_such_record.txt]
+} -returnCodes error -match glob -result {*no table*}
+
+test table-garbled {a field that is no number fails} -body {
+    run_post loop [file join $cases garbled_loop.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test table-ragged {a short row fails} -body {
+    run_post loop [file join $cases ragged_loop.txt]
+} -returnCodes error -match glob -result {*row of*}
+
+test table-empty {a header alone fails} -body {
+    run_post gain [file join $cases empty_tone.txt]
+} -returnCodes error -match glob -result {*fewer than two rows*}
+
+test post-unknown-mode {an unknown mode fails} -body {
+    run_post slope
+} -returnCodes error -match glob -result {*usage*}
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+cleanupTests
+puts "unit: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,181 @@
+namespace eval measure {
+    namespace export *
+}
+
+# wrdata tables
+
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no table at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set names {}
+    set rows {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {![llength $names]} {
+            set names $line
+            continue
+        }
+        if {[llength $line] != [llength $names]} {
+            error "$path: row of [llength $line] fields under [llength $names] names: $line"
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                error "$path: not a number: $field"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] < 2} {
+        error "$path: fewer than two rows"
+    }
+    return [list $names $rows]
+}
+
+proc measure::column {table name} {
+    lassign $table names rows
+    set index [lsearch -exact $names $name]
+    if {$index < 0} {
+        error "no column $name among $names"
+    }
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# complex numbers as {re im}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br*$br + $bi*$bi}]
+    if {$d == 0} {
+        error "division by zero"
+    }
+    list [expr {($ar*$br + $ai*$bi)/$d}] [expr {($ai*$br - $ar*$bi)/$d}]
+}
+
+proc measure::cabs {a} {
+    lassign $a re im
+    expr {hypot($re, $im)}
+}
+
+proc measure::cphase {a} {
+    lassign $a re im
+    expr {atan2($im, $re)*180.0/acos(-1)}
+}
+
+# loop gain by double injection: T = (Tv Ti - 1)/(Tv + Ti + 2)
+proc measure::middlebrook {tv ti} {
+    lassign [cmul $tv $ti] pr pi
+    lassign $tv vr vi
+    lassign $ti ir ii
+    cdiv [list [expr {$pr - 1}] $pi] [list [expr {$vr + $ir + 2}] [expr {$vi + $ii}]]
+}
+
+# phase margin of loop gains taken as -return/injection, so negative
+# feedback reads near 0 degrees at low frequency; the phase is unwrapped
+# from the lowest frequency on, never folded into +-180
+proc measure::phase_margin {frequencies gains} {
+    if {[llength $frequencies] != [llength $gains] || [llength $gains] < 2} {
+        error "loop gain needs two or more points"
+    }
+    set first [cphase [lindex $gains 0]]
+    if {abs($first) >= 90} {
+        error [format "low-frequency phase of %.1f degrees is not negative feedback" $first]
+    }
+    if {[cabs [lindex $gains 0]] <= 1} {
+        error "loop gain below 0 dB at the lowest frequency"
+    }
+
+    set phase $first
+    set previous $first
+    set last_frequency [lindex $frequencies 0]
+    set last_magnitude [cabs [lindex $gains 0]]
+    set last_phase $first
+    foreach frequency [lrange $frequencies 1 end] gain [lrange $gains 1 end] {
+        set raw [cphase $gain]
+        set step [expr {$raw - $previous}]
+        set step [expr {$step - 360.0*round($step/360.0)}]
+        set phase [expr {$phase + $step}]
+        set previous $raw
+        set magnitude [cabs $gain]
+        if {$magnitude <= 1} {
+            # crossing by log interpolation between the two points
+            set fraction [expr {log($last_magnitude)/(log($last_magnitude) - log($magnitude))}]
+            set crossing [expr {$last_phase + $fraction*($phase - $last_phase)}]
+            set unity [expr {exp(log($last_frequency) + $fraction*(log($frequency) - log($last_frequency)))}]
+            return [list [expr {180.0 + $crossing}] $unity]
+        }
+        set last_frequency $frequency
+        set last_magnitude $magnitude
+        set last_phase $phase
+    }
+    error "loop gain never crosses 0 dB"
+}
+
+# tone amplitude by correlation over whole periods of a uniform record
+proc measure::tone {times values frequency start periods} {
+    set stop [expr {$start + double($periods)/$frequency}]
+    set omega [expr {2*acos(-1)*$frequency}]
+    set re 0.0
+    set im 0.0
+    set span 0.0
+    set last_time {}
+    foreach time $times value $values {
+        if {$time < $start - 1e-12 || $time > $stop + 1e-12} continue
+        if {$last_time ne ""} {
+            set dt [expr {$time - $last_time}]
+            set re [expr {$re + 0.5*$dt*($last_value*cos($omega*$last_time) + $value*cos($omega*$time))}]
+            set im [expr {$im + 0.5*$dt*($last_value*sin($omega*$last_time) + $value*sin($omega*$time))}]
+            set span [expr {$span + $dt}]
+        }
+        set last_time $time
+        set last_value $value
+    }
+    set window [expr {$stop - $start}]
+    if {$span < 0.999*$window} {
+        error [format "record covers %.4g s of the %.4g s window" $span $window]
+    }
+    expr {2.0*hypot($re, $im)/$span}
+}
+
+proc measure::thd {times values frequency start periods {highest 5}} {
+    set fundamental [tone $times $values $frequency $start $periods]
+    if {$fundamental <= 0} {
+        error "no fundamental"
+    }
+    set sum 0.0
+    for {set harmonic 2} {$harmonic <= $highest} {incr harmonic} {
+        set amplitude [tone $times $values [expr {$harmonic*$frequency}] $start [expr {$harmonic*$periods}]]
+        set sum [expr {$sum + $amplitude*$amplitude}]
+    }
+    expr {100.0*sqrt($sum)/$fundamental}
+}
+
+# worst of a list, by the larger magnitude
+proc measure::worst {values} {
+    if {![llength $values]} {
+        error "nothing to compare"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}

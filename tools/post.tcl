@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# usage: post.tcl loop|gain|thd [FILE], post.tcl worst NAME [FILE]
+# FILE defaults to the run folder's record
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc record {name {position 1}} {
+    global argv env
+    if {[llength $argv] > $position} {
+        return [lindex $argv $position]
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "no SIGNOFF_DIR and no file given"
+    }
+    return [file join $env(SIGNOFF_DIR) $name]
+}
+
+proc db {ratio} {
+    expr {20.0*log10($ratio)}
+}
+
+proc complex_column {table name} {
+    set result {}
+    foreach re [measure::column $table ${name}_re] im [measure::column $table ${name}_im] {
+        lappend result [list $re $im]
+    }
+    return $result
+}
+
+# loop gain from voltage and current injection
+proc post_loop {} {
+    set table [measure::read_table [record loop.txt]]
+    set frequencies [measure::column $table frequency]
+    set gains {}
+    foreach tv [complex_column $table tv] ti [complex_column $table ti] {
+        lappend gains [measure::middlebrook $tv $ti]
+    }
+    lassign [measure::phase_margin $frequencies $gains] margin unity
+    puts [format "pm_deg = %.2f" $margin]
+    puts [format "ugf_hz = %.4g" $unity]
+    puts [format "loop_dc_db = %.2f" [db [measure::cabs [lindex $gains 0]]]]
+}
+
+# 40 Hz gain over two periods once settled
+proc post_gain {} {
+    set table [measure::read_table [record tone.txt]]
+    set times [measure::column $table time]
+    set start [expr {[lindex $times end] - 2.0/40}]
+    set input [measure::tone $times [measure::column $table vin] 40 $start 2]
+    set output [measure::tone $times [measure::column $table vout] 40 $start 2]
+    puts [format "gain_db = %.3f" [db [expr {$output/$input}]]]
+}
+
+proc post_thd {} {
+    set table [measure::read_table [record tone.txt]]
+    set times [measure::column $table time]
+    set start [expr {[lindex $times end] - 4.0/40}]
+    puts [format "thd_pct = %.4f" [measure::thd $times [measure::column $table vout] 40 $start 4]]
+}
+
+# the worse of several runs, as a magnitude
+proc post_worst {} {
+    global argv
+    set name [lindex $argv 1]
+    if {$name eq ""} {
+        error "no figure named"
+    }
+    set table [measure::read_table [record worst.txt 2]]
+    puts [format "%s = %.3f" $name [expr {abs([measure::worst [measure::column $table $name]])}]]
+}
+
+set mode [lindex $argv 0]
+if {$mode ni {loop gain thd worst}} {
+    puts stderr "usage: post.tcl loop|gain|thd \[FILE\] or post.tcl worst NAME \[FILE\]"
+    exit 2
+}
+if {[catch {post_$mode} message]} {
+    puts stderr "post $mode: $message"
+    exit 1
+}
