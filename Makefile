@@ -6,7 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all netlists sim test unit signoff design skew crossings clean
+BENCHES := ac noise cmrr loop_dm loop_cm startup power function thd
+
+.PHONY: all netlists sim test unit signoff skew-table clean
 
 all: netlists
 
@@ -19,7 +21,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@
 
 sim: netlists
-	tclsh tools/table.tcl signoff/julvane.toml $(CORNER)
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/julvane.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	done
 
 unit:
 	tclsh tests/all.tcl
@@ -30,11 +34,8 @@ signoff: netlists
 
 test: netlists unit signoff
 
-skew: netlists
-	signoff sim sweeps/design.toml skew --corner $(CORNER)
-
-crossings: netlists
-	tclsh tools/crossings.tcl
+skew-table: netlists
+	tclsh tools/skew_table.tcl > doc/skew_table.rst
 
 clean:
 	rm -rf build

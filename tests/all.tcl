@@ -106,8 +106,8 @@ test margin-below-unity {a loop below 0 dB from the start fails} -body {
 
 # double injection
 
-test middlebrook-ideal {infinite current ratio leaves the voltage ratio} -body {
-    lassign [measure::middlebrook {5.0 0.0} {1e12 0.0}] re im
+test middlebrook-ideal {no current into a gate leaves the voltage ratio} -body {
+    lassign [measure::middlebrook {5.0 0.0} {1.0 0.0} {0.0 0.0}] re im
     list [expr {abs($re - 5.0) < 1e-6}] [expr {abs($im) < 1e-6}]
 } -result {1 1}
 
@@ -117,7 +117,8 @@ test middlebrook-loaded {finite source and load impedance give back T} -body {
     lassign $loop lr li
     set tv [list [expr {$lr*(1 + $ratio) + $ratio}] [expr {$li*(1 + $ratio)}]]
     set ti [list [expr {$lr*(1 + 1/$ratio) + 1/$ratio}] [expr {$li*(1 + 1/$ratio)}]]
-    lassign [measure::middlebrook $tv $ti] re im
+    set iy {0.25 0.5}
+    lassign [measure::middlebrook $tv [measure::cmul $ti $iy] $iy] re im
     list [expr {abs($re - 3.0) < 1e-9}] [expr {abs($im + 4.0) < 1e-9}]
 } -result {1 1}
 

@@ -78,12 +78,16 @@ proc measure::cphase {a} {
     expr {atan2($im, $re)*180.0/acos(-1)}
 }
 
-# loop gain by double injection: T = (Tv Ti - 1)/(Tv + Ti + 2)
-proc measure::middlebrook {tv ti} {
-    lassign [cmul $tv $ti] pr pi
-    lassign $tv vr vi
-    lassign $ti ir ii
-    cdiv [list [expr {$pr - 1}] $pi] [list [expr {$vr + $ir + 2}] [expr {$vi + $ii}]]
+# loop gain by double injection: T = (Tv Ti - 1)/(Tv + Ti + 2) with
+# Ti = ix/iy, the injected current's shares into the network (x) and the
+# amplifier (y); written without dividing by iy, which is zero for a gate
+proc measure::middlebrook {tv ix iy} {
+    lassign [cmul $tv $ix] ar ai
+    lassign [cmul $tv $iy] br bi
+    lassign $iy yr yi
+    lassign $ix xr xi
+    cdiv [list [expr {$ar - $yr}] [expr {$ai - $yi}]] \
+        [list [expr {$br + $xr + 2*$yr}] [expr {$bi + $xi + 2*$yi}]]
 }
 
 # phase margin of loop gains taken as -return/injection, so negative

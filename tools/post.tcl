@@ -32,8 +32,8 @@ proc post_loop {} {
     set table [measure::read_table [record loop.txt]]
     set frequencies [measure::column $table frequency]
     set gains {}
-    foreach tv [complex_column $table tv] ti [complex_column $table ti] {
-        lappend gains [measure::middlebrook $tv $ti]
+    foreach tv [complex_column $table tv] ix [complex_column $table ix] iy [complex_column $table iy] {
+        lappend gains [measure::middlebrook $tv $ix $iy]
     }
     lassign [measure::phase_margin $frequencies $gains] margin unity
     puts [format "pm_deg = %.2f" $margin]

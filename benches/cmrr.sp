@@ -1,0 +1,32 @@
+julvane cmrr: differential over common-mode-to-differential gain at 50 Hz, one mismatch sample a run
+.include ../spice/core.spice
+.include ../spice/channel.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 100n
+
+vp sp 0 dc 0 ac 0.5
+vn sn 0 dc 0 ac 0.5 180
+xep sp inp electrode
+xen sn inn electrode
+xchannel inp inn outp outn iref vmid vdd 0 channel
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+ac lin 1 50 50
+let differential = mag(v(outp) - v(outn))
+set differential = "$&differential"
+
+* same sample, both electrodes in phase
+alter @vn[acphase] = 0
+ac lin 1 50 50
+let common = mag(v(outp) - v(outn))/0.5
+
+let cmrr_db = db($differential/common)
+let adm_db = db($differential)
+echo "cmrr_db = $&cmrr_db"
+echo "adm_db = $&adm_db"
+.endc
+.end

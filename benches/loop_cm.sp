@@ -1,0 +1,60 @@
+julvane loop_cm: common-mode loop gain by double injection at the dda inputs
+.include ../spice/core.spice
+.include ../spice/channel.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 100n
+
+vp sp 0 0
+vn sn 0 0
+xep sp inp electrode
+xen sn inn electrode
+
+* core's blocks with each output cut between the ota (x) and the dda sense input (y)
+xfrontend inp inn ga gb outn outp frontend
+xota ga gb outn outp vpw vnw rst vdd 0 ota
+xdda sensea senseb vmid vbn vpw vnw vdd 0 dda
+xloads ga gb outn outp vpw vnw 0 core_loads
+xbias iref vbn vmid vdd 0 bias
+xreset vbn rst vdd 0 reset
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+vza sensea outn dc 0 ac 1
+vzb senseb outp dc 0 ac 1
+iza 0 outn dc 0 ac 0
+izb 0 outp dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vpw_v = v(vpw)
+let vnw_v = v(vnw)
+let vocm_op_mv = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
+echo "vpw_v = $&vpw_v"
+echo "vnw_v = $&vnw_v"
+echo "vocm_op_mv = $&vocm_op_mv"
+
+ac dec 10 0.001 100meg
+let tv = -(v(outn) + v(outp))/(v(sensea) + v(senseb))
+
+alter @vza[acmag] = 0
+alter @vzb[acmag] = 0
+alter @iza[acmag] = 1
+alter @izb[acmag] = 1
+ac dec 10 0.001 100meg
+* injected 2 A common mode; current into the dda side is minus the current through vz
+let forward = -(i(vza) + i(vzb))
+let ix = 2 - forward
+
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ix_re = real(ix)
+let ix_im = imag(ix)
+let iy_re = real(forward)
+let iy_im = imag(forward)
+wrdata loop.txt tv_re tv_im ix_re ix_im iy_re iy_im
+.endc
+.end

@@ -1,0 +1,42 @@
+julvane startup: output common mode 10 ms after a 100 us supply ramp, electrodes at vdd and at 0 V
+.include ../spice/core.spice
+.include ../spice/channel.spice
+.include fixture.spice
+
+vdd vdd 0 pwl(0 0 100u {vdd})
+iref vdd iref 100n
+
+vp sp 0 {vdd}
+vn sn 0 {vdd}
+xep sp inp electrode
+xen sn inn electrode
+xchannel inp inn outp outn iref vmid vdd 0 channel
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+let level = @vp[dc]
+echo "run vocm_error_mv" > worst.txt
+
+foreach electrodes $&level 0
+  alter vp dc = $electrodes
+  alter vn dc = $electrodes
+  tran 10u 10m 0 10u
+  let vocm = (v(outp) + v(outn))/2
+  let error = 1000*(vocm - v(vdd)/2)
+  meas tran error_at_end find error at=10m
+  echo "$electrodes $&error_at_end" >> worst.txt
+end
+
+* reset timer, reference and wells of the last run, electrodes at 0 V
+let threshold = v(vdd)/2
+let rst = v(xchannel.rst)
+meas tran rst_fall when rst=threshold fall=1
+let t_release_ms = 1000*rst_fall - 0.1
+echo "t_release_ms = $&t_release_ms"
+let vmid_error = 1000*abs(v(vmid) - v(vdd)/2)
+meas tran vmid_error_mv find vmid_error at=10m
+meas tran vpw_v find v(xchannel.xcore.vpw) at=10m
+meas tran vnw_v find v(xchannel.xcore.vnw) at=10m
+.endc
+.end
