@@ -99,10 +99,37 @@ test margin-no-crossing {a loop that stays above 0 dB fails} -body {
     measure::phase_margin $frequencies $gains
 } -returnCodes error -match glob -result {*never crosses*}
 
-test margin-below-unity {a loop below 0 dB from the start fails} -body {
+test margin-below-unity {a loop below 0 dB everywhere fails} -body {
     lassign [sweep 0.5 {1.0}] frequencies gains
     measure::phase_margin $frequencies $gains
-} -returnCodes error -match glob -result {*below 0 dB*}
+} -returnCodes error -match glob -result {*never crosses*}
+
+test margin-band-pass {a loop with a zero at DC gives its smaller margin} -body {
+    # T = 1000 s/(s + 1)/(1 + s/100)/(1 + s/1000) in Hz: crossing up near 1 mHz, down near 300 Hz
+    set frequencies {}
+    set gains {}
+    for {set point 0} {$point <= 260} {incr point} {
+        set frequency [expr {10**(-5 + $point/20.0)}]
+        lappend frequencies $frequency
+        set value [measure::cdiv [list 0.0 [expr {1000.0*$frequency}]] [list 1.0 $frequency]]
+        set value [measure::cdiv $value [list 1.0 [expr {$frequency/100.0}]]]
+        set value [measure::cdiv $value [list 1.0 [expr {$frequency/1000.0}]]]
+        lappend gains $value
+    }
+    lassign [measure::phase_margin $frequencies $gains] margin unity
+    # upper crossing by bisection
+    set low 1.0
+    set high 1e5
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low*$high)}]
+        set value [measure::cdiv [list 0.0 [expr {1000.0*$middle}]] [list 1.0 $middle]]
+        set value [measure::cdiv $value [list 1.0 [expr {$middle/100.0}]]]
+        set value [measure::cdiv $value [list 1.0 [expr {$middle/1000.0}]]]
+        if {[measure::cabs $value] > 1} { set low $middle } else { set high $middle }
+    }
+    set expected [expr {180 + 90 - (atan($low)+atan($low/100.0)+atan($low/1000.0))*180/[pi]}]
+    list [expr {abs($margin - $expected) < 0.5}] [expr {abs($unity/$low - 1) < 0.02}] [expr {$margin < 90}]
+} -result {1 1 1}
 
 # double injection
 

@@ -92,7 +92,8 @@ proc measure::middlebrook {tv ix iy} {
 
 # phase margin of loop gains taken as -return/injection, so negative
 # feedback reads near 0 degrees at low frequency; the phase is unwrapped
-# from the lowest frequency on, never folded into +-180
+# from the lowest frequency on, never folded into +-180, and a band-pass
+# loop gives the smaller margin of its two crossings
 proc measure::phase_margin {frequencies gains} {
     if {[llength $frequencies] != [llength $gains] || [llength $gains] < 2} {
         error "loop gain needs two or more points"
@@ -101,15 +102,13 @@ proc measure::phase_margin {frequencies gains} {
     if {abs($first) >= 90} {
         error [format "low-frequency phase of %.1f degrees is not negative feedback" $first]
     }
-    if {[cabs [lindex $gains 0]] <= 1} {
-        error "loop gain below 0 dB at the lowest frequency"
-    }
 
     set phase $first
     set previous $first
     set last_frequency [lindex $frequencies 0]
     set last_magnitude [cabs [lindex $gains 0]]
     set last_phase $first
+    set margin {}
     foreach frequency [lrange $frequencies 1 end] gain [lrange $gains 1 end] {
         set raw [cphase $gain]
         set step [expr {$raw - $previous}]
@@ -117,18 +116,24 @@ proc measure::phase_margin {frequencies gains} {
         set phase [expr {$phase + $step}]
         set previous $raw
         set magnitude [cabs $gain]
-        if {$magnitude <= 1} {
+        if {($last_magnitude - 1)*($magnitude - 1) < 0 || ($magnitude == 1 && $last_magnitude != 1)} {
             # crossing by log interpolation between the two points
             set fraction [expr {log($last_magnitude)/(log($last_magnitude) - log($magnitude))}]
             set crossing [expr {$last_phase + $fraction*($phase - $last_phase)}]
-            set unity [expr {exp(log($last_frequency) + $fraction*(log($frequency) - log($last_frequency)))}]
-            return [list [expr {180.0 + $crossing}] $unity]
+            set here [expr {180.0 - abs($crossing)}]
+            if {$margin eq "" || $here < $margin} {
+                set margin $here
+                set unity [expr {exp(log($last_frequency) + $fraction*(log($frequency) - log($last_frequency)))}]
+            }
         }
         set last_frequency $frequency
         set last_magnitude $magnitude
         set last_phase $phase
     }
-    error "loop gain never crosses 0 dB"
+    if {$margin eq ""} {
+        error "loop gain never crosses 0 dB"
+    }
+    list $margin $unity
 }
 
 # tone amplitude by correlation over whole periods of a uniform record

@@ -7,6 +7,7 @@ E {}
 T {inverter a} -40 -260 0 0 0.3 0.3 {}
 T {inverter b} 360 -260 0 0 0.3 0.3 {}
 T {reset switches} 760 -260 0 0 0.3 0.3 {}
+T {the body follows the output, which sits high at power-up, so the switch is forward-biased and settles the gate within the timer at ss_cold} 860 -180 0 0 0.15 0.15 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=ga}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=gb}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=outa}
@@ -55,11 +56,11 @@ C {lab_pin.sym} 420 100 0 1 {name=l16 lab=vpw}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MSA L=0.5 W=0.42 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {minimum width keeps the charge kick small, LVT in the forward-biased p-well still turns on at 0.55 V} 860 -140 0 0 0.15 0.15 {}
+T {minimum size keeps the gate junction leak small at 70 C, body on the output side in a p-well of its own} 860 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -130 0 1 {name=l17 lab=outa}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 lab=rst}
 C {lab_pin.sym} 820 -70 0 1 {name=l19 lab=ga}
-C {lab_pin.sym} 820 -100 0 1 {name=l20 lab=vpw}
+C {lab_pin.sym} 820 -100 0 1 {name=l20 lab=outa}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=MSB L=0.5 W=0.42 nf=1 mult=1
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'" as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -67,4 +68,4 @@ T {matches MSA} 860 140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 70 0 1 {name=l21 lab=outb}
 C {lab_pin.sym} 780 100 0 0 {name=l22 lab=rst}
 C {lab_pin.sym} 820 130 0 1 {name=l23 lab=gb}
-C {lab_pin.sym} 820 100 0 1 {name=l24 lab=vpw}
+C {lab_pin.sym} 820 100 0 1 {name=l24 lab=outb}

@@ -42,7 +42,7 @@ echo "vpw_v = $&vpw_v"
 echo "vnw_v = $&vnw_v"
 echo "idda_ua = $&idda_ua"
 
-* the small-signal point must be the settled one, not a second dc solution
+* ac runs at a fresh dc point, op_shift_mv tells how far it sits from the settled transient
 op
 let op_shift_mv = 1000*abs(v(vpw) - tran1.vpw_end)
 echo "op_shift_mv = $&op_shift_mv"
@@ -52,7 +52,8 @@ ac dec 20 0.01 10meg
 let gain = 0.5*(v(vpw) + v(vnw)) / (0.5*(v(ina) + v(inb)))
 let gain_mag = abs(gain)
 let gain_db = db(gain_mag[0])
-meas ac ugf_hz when gain_mag=1 fall=1
+meas ac unity when gain_mag=1 fall=1
+let ugf_hz = unity
 echo "gain_db = $&gain_db"
 echo "ugf_hz = $&ugf_hz"
 .endc
