@@ -17,3 +17,33 @@ Tone window of zero length
 --------------------------
 
 The tone measure took the window as periods divided by frequency, which Tcl evaluates as an integer division for integer arguments, so two periods at 40 Hz gave a window of zero. The unit tests with known amplitudes failed, and the division is now done in floating point.
+
+Gates short of the trip point at ss_cold
+----------------------------------------
+
+With the reset switches (nfet_01v8_lvt 0.42/0.5) in the OTA's p-well, the startup bench at ss_cold left the output common mode 91 mV from vdd/2 at 10 ms. With the electrodes at 0 V each gate starts near 0 V, and the switch, whose body sat on the p-well 0.05 to 0.25 V, had an on-resistance of about 1.3 Gohm, so the gates had climbed only to 0.21 V when the timer released. The DDA had by then driven the wells to their limit to meet them. Each switch now has a p-well of its own tied to its output side, which sits high while the gate is low at power-up and so forward-biases the switch. The gate reaches the trip point before release and the error at 10 ms is 0.7 mV at ss_cold. A body tied to rst was tried first. It turned the switch on well, but once rst fell the body junction pulled the gates towards 0 V and the operating point at tt sat 206 mV from vdd/2.
+
+Differential loop below 0 dB at the lowest frequency
+----------------------------------------------------
+
+The loop_dm sweep starts at 0.01 Hz, below the high-pass corner, where the gate is held by the conductance of the reset switch's junction to the output. That path lies inside core and is not cut by the injection, so the loop gain falls to 0.5 there and rises through 0 dB near 0.08 Hz. The first loop measure required a loop gain above 0 dB at the lowest frequency and refused the run. The measure now takes the margin at every crossing of 0 dB, with the phase unwrapped from the lowest frequency, and reports the smallest.
+
+Operating point lost with a small gmin
+--------------------------------------
+
+With gmin lowered to 1e-18 S so that the pseudo-resistors show their full resistance, the operating point at ss_cold settled on a false state, with the outputs 274 mV from vdd/2 and a negative OTA current, while the transients at the same corner were correct. The benches keep ngspice's default gmin, and the vocm_operating_point row guards the operating point at every corner.
+
+DDA output split and offset
+---------------------------
+
+A PMOS current source over a diode split between vnw and vpw gave the stage after the split a gain of about 0.3 at ff_hot, because the p-well junction current flows through it. An NMOS diode alone as the split gave 0.33 V at ss and 0.19 V at ff, and a resistor alone pinned vnw at vdd at ff_hot once the junction current ran through it. The driver now sits on vnw, with a poly resistor and an NMOS diode in parallel as the split. A folded first stage put its input devices in triode at ff and gave 4 to 16 mV of offset, and was replaced by a PMOS mirror load at the driver's current density.
+
+Pseudo-resistor and divider
+---------------------------
+
+A pseudo-resistor of LVT PMOS gave only 0.14 to 0.7 Gohm at ff_hot and was rebuilt from pfet_01v8, whose drain junction leakage sets the resistance. With the sources in the middle and a shared floating well the operating point did not converge at ff and ss, so each n-well sits at its outer end. A divider of four stacked devices passed only picoamps at ss_cold and did not settle, so vmid comes from two.
+
+Reset timer
+-----------
+
+A timing stack of L = 100 devices failed with "could not find a valid modelname", since the LVT models stop at L = 20.2 um, so the current comes from 32 devices of L = 20 in series. With W = 0.42 those devices followed the W = 1 vbn diode poorly and the release time spread by a factor of 1.96 over the corners, and W = 1 brought it to 1.7. At ss_cold rst stayed low until vdd reached about 0.35 V, which two small capacitors (done to vss, rst to vdd) fixed.
