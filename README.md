@@ -68,10 +68,10 @@ The bench feeds iref (100 nA) from vdd, so it counts in the supply power. Until 
 
 ## Limits of the simulation
 
-The kit's junction diodes carry no noise, and the pseudo-resistor's resistance is set by the leakage of its drain junction, so `.noise` leaves out the pseudo-resistor's own noise. Taken as 4kT/R of the element measured by `benches/blocks/pseudores.sp`, it adds about 0.1 uVrms at tt and about 0.9 uVrms for each half at ff_hot, referred to the input over 1 to 200 Hz.
+The kit's junction diodes carry no noise, and the pseudo-resistor's resistance is set by the leakage of its drain junction, so `.noise` leaves out the pseudo-resistor's own noise. Taken as 4kT/R, with R the r_ac_gohm that `signoff sim sweeps/design.toml pseudores --corner NAME` prints (1.3e5 Gohm at tt, 1.2e3 Gohm at ff_hot), it adds about 0.1 uVrms at tt and 0.9 uVrms for each half at ff_hot, 1.3 uVrms for the pair, referred to the input over 1 to 200 Hz.
 
 The benches run at ngspice's default gmin of 1e-12 S, which sits across every junction and puts of the order of 1e12 ohm in parallel with the pseudo-resistors. The high-pass corner printed by the ac bench (0.09 to 0.32 Hz) is therefore set by the simulator more than by the pseudo-resistor. With gmin at 1e-18 S the operating point at ss_cold settles on a false state with the outputs at a rail, so the smaller gmin is not used.
 
-The DDA sets the split between its two well outputs with a res_xhigh_po_0p35 resistor, which ngspice simulates without its temperature coefficient and with almost no thermal noise (1.9 nV/sqrt(Hz) against 126 nV/sqrt(Hz) for 4kTR of its 0.96 Mohm at tt). It carries only common-mode signal, which the differential figures reject.
+The DDA sets the split between its two well outputs with a res_xhigh_po_0p35 resistor, which ngspice simulates without its temperature coefficient and with almost none of its thermal noise. It carries only common-mode signal, which the differential figures reject.
 
 The sf and fs crossings are outside the range of the wells (see `doc/skew.rst`).
