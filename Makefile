@@ -8,7 +8,7 @@ CORNER ?= tt
 
 BENCHES := ac noise cmrr loop_dm loop_cm startup power function thd
 
-.PHONY: all netlists sim test unit signoff skew-table clean
+.PHONY: all netlists sim test unit signoff skew-table reset-schematic clean
 
 all: netlists
 
@@ -33,6 +33,9 @@ signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: netlists unit signoff
+
+reset-schematic:
+	tclsh xschem/reset_sch.tcl xschem
 
 skew-table: netlists
 	tclsh tools/skew_table.tcl > doc/skew_table.rst

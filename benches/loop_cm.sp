@@ -17,9 +17,12 @@ xota ga gb outn outp vpw vnw rst vdd 0 ota
 xdda sensea senseb vmid vbn vpw vnw vdd 0 dda
 xloads ga gb outn outp vpw vnw 0 core_loads
 xbias iref vbn vmid vdd 0 bias
-xreset vbn rst vdd 0 reset
+xreset vbn outn outp vmid rst vdd 0 reset
 cloadp outp 0 2p
 cloadn outn 0 2p
+
+* the reset block holds latches, so start its operating point from the state it settles in after power-up
+.nodeset v(rst)=0 v(xreset.ramp)=0 v(xreset.done)={vdd} v(xreset.count)=0 v(xreset.fire_n)={vdd}
 
 vza sensea outn dc 0 ac 1
 vzb senseb outp dc 0 ac 1

@@ -15,9 +15,12 @@ xen sn inn electrode
 xfrontend inp inn gxa gxb outn outp frontend
 xcore gya gyb outn outp vmid vbn rst vdd 0 core
 xbias iref vbn vmid vdd 0 bias
-xreset vbn rst vdd 0 reset
+xreset vbn outn outp vmid rst vdd 0 reset
 cloadp outp 0 2p
 cloadn outn 0 2p
+
+* the reset block holds latches, so start its operating point from the state it settles in after power-up
+.nodeset v(rst)=0 v(xreset.ramp)=0 v(xreset.done)={vdd} v(xreset.count)=0 v(xreset.fire_n)={vdd}
 
 vza gya gxa dc 0 ac 1
 vzb gyb gxb dc 0 ac 1 180

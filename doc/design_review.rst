@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named. Findings 1 to 11 come from the first review and finding 12 from a second reading of the plan, whose case was then simulated on the channel.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The forward junctions load the well node with 0.4 to 2.4 uS at ff_hot, so a one-stage DDA leaves a common-mode loop gain near 1.
      - high
      - A two-stage DDA, with 20 dB of DC loop gain at ff_hot including the junction conductance.
-     - ``loop_dc_db`` printed by loop_cm at each corner, the vocm_operating_point row
+     - ``loop_low_db`` (the loop gain at 1 mHz) printed by loop_cm at each corner, the vocm_operating_point row
    * - 4
      - At ss_cold the OTA's closed-loop bandwidth is 7 to 30 kHz, and a DDA crossing near 0.5 MHz through the native well capacitance leaves 6 to 13 degrees of margin.
      - high
@@ -67,3 +67,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - low
      - The thermal budget is 1.5 uVrms, with 3.3 uVrms in total at the worst corner.
      - noise row at ss_cold
+   * - 12
+     - Reset leaves each gate at the trip point of the supply at that moment, and Cin holds it. When the supply then moves across its range, the trip point moves and the gates do not, so the DDA must move the wells further than it can. A start at 0.55 V and a rise to 0.65 V over 100 ms at ff_hot left the output common mode 119 mV from vdd/2.
+     - high
+     - The reset block also watches the output common mode against vmid, with a window of 34 to 52 mV either side (by corner) set by W ratios of weak-inversion pairs. Once the common mode has stayed outside it for about 2 ms, the timer is restarted and the gates are reset again. With this the same case ends 4.3 mV from vdd/2.
+     - supply_drift row at every corner (``benches/drift.sp``), refire figures of ``benches/blocks/reset.sp``

@@ -47,3 +47,15 @@ Reset timer
 -----------
 
 A timing stack of L = 100 devices failed with "could not find a valid modelname", since the LVT models stop at L = 20.2 um, so the current comes from 32 devices of L = 20 in series. With W = 0.42 those devices followed the W = 1 vbn diode poorly and the release time spread by a factor of 1.96 over the corners, and W = 1 brought it to 1.7. At ss_cold rst stayed low until vdd reached about 0.35 V, which two small capacitors (done to vss, rst to vdd) fixed.
+
+Supply drift after start-up
+---------------------------
+
+Reset centres the gates for the supply at power-up only. The drift bench, which starts the channel at the other end of the supply range and moves the supply to the corner's value between 10 and 110 ms, left the output common mode 119 mV from vdd/2 at ff_hot, with the p-well at 0.38 V and the DDA at the end of its range. The reset block now restarts its timer when the output common mode stays outside a window of 34 to 52 mV either side of vmid for about 2 ms. In the same run it fires at 53, 77 and 104 ms and the error at 130 ms is 4.3 mV.
+
+While the re-fire was built, a filter whose capacitor and current had been scaled together fired after 0.12 ms instead of about 2 ms, and a 16 to 1 PMOS divider now sets its current. A short-channel fill device leaked into the timing capacitor and moved the power-up release at ff_hot from 1.33 to 1.19 ms, which L = 4 and a switched source undid. During the drift run at ff_hot the fill device's supply node fell while it was still on, emptied the timing capacitor and cut the hold to 0.18 ms, which a snap on the filter node fixed.
+
+Reset latches at the operating point
+------------------------------------
+
+After the re-fire was added, the ac bench at ff_hot read 15.9 dB and one cmrr sample at tt read 18.5 dB. Their operating points had put the reset block's timer and latches at a midway state with rst at 0.37 V, so the reset switches were partly on. The timer's capacitors are open at the operating point, and its latches have more than the one state that a power-up reaches. The ac, noise, cmrr and loop benches now give the reset block's nodes a nodeset at that settled state (rst, ramp and count low, done and fire_n high), which the startup run shows the block reaches from power-up.

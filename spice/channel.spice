@@ -1,5 +1,3 @@
-* julvane channel: capacitively coupled inverter amplifier, gain Cin/Cf = 11
-
 .subckt frontend inp inn ga gb outa outb
 * 1 pF units, top plate on the gate so the bottom-plate load sits on the driven side
 xcina ga inp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 mult=22 m=22
@@ -15,5 +13,5 @@ xprb gb outb pseudores
 xfrontend inp inn ga gb outn outp frontend
 xcore ga gb outn outp vmid vbn rst vdd vss core
 xbias iref vbn vmid vdd vss bias
-xreset vbn rst vdd vss reset
+xreset vbn outn outp vmid rst vdd vss reset
 .ends

@@ -1,5 +1,3 @@
-* julvane core: inverter OTA with its well-driven common-mode loop
-
 .subckt core ga gb outa outb vmid vbn rst vdd vss
 xota ga gb outa outb vpw vnw rst vdd vss ota
 xdda outa outb vmid vbn vpw vnw vdd vss dda

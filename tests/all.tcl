@@ -211,6 +211,24 @@ test post-worst {the startup figure is the worse of two runs} -setup {
     list [figure [run_post worst vocm_error_mv $path] vocm_error_mv] [figure [run_post worst vocm_error_mv $reversed] vocm_error_mv]
 } -result {11.500 11.500}
 
+# generated schematic
+
+proc contents {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test reset-schematic-current {the committed reset schematic is what its script writes} -setup {
+    set folder [makeDirectory generated]
+} -body {
+    exec tclsh [file join $root xschem reset_sch.tcl] $folder
+    string equal [contents [file join $folder reset.sch]] [contents [file join $root xschem reset.sch]]
+} -cleanup {
+    removeDirectory generated
+} -result 1
+
 # inputs that must fail
 
 test table-missing {a missing record fails} -body {

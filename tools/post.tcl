@@ -38,7 +38,7 @@ proc post_loop {} {
     lassign [measure::phase_margin $frequencies $gains] margin unity
     puts [format "pm_deg = %.2f" $margin]
     puts [format "ugf_hz = %.4g" $unity]
-    puts [format "loop_dc_db = %.2f" [db [measure::cabs [lindex $gains 0]]]]
+    puts [format "loop_low_db = %.2f" [db [measure::cabs [lindex $gains 0]]]]
 }
 
 # 40 Hz gain over two periods once settled

@@ -1,6 +1,6 @@
 # Julvane
 
-Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 19 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level.
+Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 19 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level. The same timer fires again when the output common mode stays away from vmid for about 2 ms, which recentres the gates after the supply has moved.
 
 ```
         electrode                        channel
@@ -12,7 +12,7 @@ Julvane is one ECG front-end channel for a wearable patch that runs straight fro
                                      (same feedback network)         |
                         vpw (p-wells), vnw (n-wells) ^               |
                       vmid --> [ dda: (outp+outn)/2 against vmid ] <-+
- iref --> [ bias: mirror -> vbn, divider -> vmid ]   [ reset: rst after power-up ]
+ iref --> [ bias: mirror -> vbn, divider -> vmid ]   [ reset: rst after power-up or a lost common mode ]
 ```
 
 ## Results
@@ -25,14 +25,15 @@ Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V
 | Input-referred noise at tt (stretch) | at most 3 uVrms | 1.53 uVrms | noise | tt |
 | Midband gain at 40 Hz | 18 to 21 dB | 19.05 to 19.17 dB | ac | tt, ss_cold |
 | CMRR at 50 Hz | at least 45 dB | 67.3 dB | cmrr | tt, sample 22 |
-| Differential phase margin | at least 60 deg | 101.4 deg | loop_dm | ff_hot |
-| Common-mode phase margin | at least 45 deg | 76.5 deg | loop_cm | ss_cold |
+| Differential phase margin | at least 60 deg | 101.5 deg | loop_dm | ff_hot |
+| Common-mode phase margin | at least 45 deg | 81.2 deg | loop_cm | ss_cold |
 | Common mode 10 ms after the supply ramp | at most 30 mV | 1.53 mV | startup | ff_hot |
 | Supply power, iref included | at most 5 uW | 2.02 uW | power | tt |
 | Transient gain from power-up | 18 to 21 dB | 19.06 to 19.20 dB | function | tt, ss_cold |
 | THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.135% | thd | tt |
 | Common mode at the operating point | at most 30 mV | 1.61 mV | ac | ff_hot |
 | Well-junction share of the OTA current | at most 5% | 0.32% | ac | ff_hot |
+| Common mode 20 ms after the supply crosses its range | at most 30 mV | 4.34 mV | drift | ff_hot |
 | Model gain against the transistors | at most 0.5 dB | not built | model | |
 
 The rows still open are listed in `signoff/pending`, which CI prints.
@@ -59,7 +60,7 @@ make test    # the project's own tests, then signoff run on each configuration i
 | ota | xschem | ga gb outa outb vpw vnw rst vdd vss |
 | dda | xschem | outa outb vmid vbn vpw vnw vdd vss |
 | bias | xschem | iref vbn vmid vdd vss |
-| reset | xschem | vbn rst vdd vss |
+| reset | xschem | vbn outa outb vmid rst vdd vss |
 | pseudores | xschem | a b |
 | core | SPICE, `spice/core.spice` | ga gb outa outb vmid vbn rst vdd vss |
 | channel | SPICE, `spice/channel.spice` | inp inn outp outn iref vmid vdd vss |
