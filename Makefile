@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-BENCHES := ac noise cmrr loop_dm loop_cm startup power function thd
+BENCHES := ac noise cmrr loop_dm loop_cm startup drift power function thd
 
 .PHONY: all netlists sim test unit signoff skew-table reset-schematic clean
 
