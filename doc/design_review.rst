@@ -40,7 +40,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - 6
      - At ss_cold the LVT PMOS threshold is above the 0.55 V supply, so a DDA with a PMOS diode load over a tailed NMOS pair is 80 mV short of headroom.
      - high
-     - Every stacked device keeps 4 UT of VDS at ss_cold, and the DDA outputs reach the well voltages of the skew table.
+     - Every stacked device keeps 4 UT of VDS at ss_cold, and the DDA outputs reach the well voltages of the skew table. The one exception is the DDA's p-well sink, which has only the p-well voltage across it (about 50 mV at ss_cold, where the p-well must reach 0.05 V), so it runs in triode there. The loop_cm bench at ss_cold still shows 81 degrees of margin and 34 dB of loop gain at 1 mHz.
      - benches/blocks/dda.sp at ss_cold, the loop_cm operating point and the startup row at ss_cold
    * - 7
      - With the DDA polarity reversed, the operating point can sit on the metastable point, and a margin read as 180 degrees plus the phase passes at 250 degrees.

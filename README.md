@@ -65,7 +65,7 @@ make test    # the project's own tests, then signoff run on each configuration i
 | core | SPICE, `spice/core.spice` | ga gb outa outb vmid vbn rst vdd vss |
 | channel | SPICE, `spice/channel.spice` | inp inn outp outn iref vmid vdd vss |
 
-The bench feeds iref (100 nA) from vdd, so it counts in the supply power. Until core is drawn, `core_loads` in `spice/core.spice` carries estimated wire and well capacitance.
+The bench feeds iref (100 nA) from vdd, so it counts in the supply power. The vbn diode needs 0.51 V at ss_cold (`signoff sim sweeps/design.toml bias --corner ss_cold`), which leaves about 40 mV of the 0.55 V supply for the source of iref. Until core is drawn, `core_loads` in `spice/core.spice` carries estimated wire and well capacitance.
 
 ## Limits of the simulation
 
