@@ -136,7 +136,7 @@ proc measure::phase_margin {frequencies gains} {
     list $margin $unity
 }
 
-# tone amplitude by correlation over whole periods of a uniform record
+# tone amplitude by correlation over whole periods, trapezoid rule on the record as sampled
 proc measure::tone {times values frequency start periods} {
     set stop [expr {$start + double($periods)/$frequency}]
     set omega [expr {2*acos(-1)*$frequency}]
