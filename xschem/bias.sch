@@ -15,15 +15,71 @@ C {sky130_fd_pr/res_generic_m1.sym} 0 -120 0 0 {name=R1 W=1 L=1 model=res_generi
 T {metal strap, joins iref and vbn into one node} 20 -150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 -150 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} 0 -90 0 1 {name=l2 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MNREF L=4 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 400 0 0 {name=MNREF1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {W=1 L=4, the unit that the dda and reset mirrors copy} 60 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 70 0 1 {name=l3 lab=vbn}
-C {lab_pin.sym} -20 100 0 0 {name=l4 lab=vbn}
-C {lab_pin.sym} 20 130 0 1 {name=l5 lab=vss}
-C {lab_pin.sym} 20 100 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} -340 370 0 1 {name=l100 lab=vbn}
+C {lab_pin.sym} -380 400 0 0 {name=l101 lab=vbn}
+C {lab_pin.sym} -340 430 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} -340 400 0 1 {name=l103 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 400 0 0 {name=MNREF2 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -220 370 0 1 {name=l104 lab=vbn}
+C {lab_pin.sym} -260 400 0 0 {name=l105 lab=vbn}
+C {lab_pin.sym} -220 430 0 1 {name=l106 lab=vss}
+C {lab_pin.sym} -220 400 0 1 {name=l107 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -120 400 0 0 {name=MNREF3 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -100 370 0 1 {name=l108 lab=vbn}
+C {lab_pin.sym} -140 400 0 0 {name=l109 lab=vbn}
+C {lab_pin.sym} -100 430 0 1 {name=l110 lab=vss}
+C {lab_pin.sym} -100 400 0 1 {name=l111 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MNREF4 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l112 lab=vbn}
+C {lab_pin.sym} -20 400 0 0 {name=l113 lab=vbn}
+C {lab_pin.sym} 20 430 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l115 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 400 0 0 {name=MNREF5 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 140 370 0 1 {name=l116 lab=vbn}
+C {lab_pin.sym} 100 400 0 0 {name=l117 lab=vbn}
+C {lab_pin.sym} 140 430 0 1 {name=l118 lab=vss}
+C {lab_pin.sym} 140 400 0 1 {name=l119 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 400 0 0 {name=MNREF6 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 260 370 0 1 {name=l120 lab=vbn}
+C {lab_pin.sym} 220 400 0 0 {name=l121 lab=vbn}
+C {lab_pin.sym} 260 430 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 260 400 0 1 {name=l123 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 400 0 0 {name=MNREF7 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 380 370 0 1 {name=l124 lab=vbn}
+C {lab_pin.sym} 340 400 0 0 {name=l125 lab=vbn}
+C {lab_pin.sym} 380 430 0 1 {name=l126 lab=vss}
+C {lab_pin.sym} 380 400 0 1 {name=l127 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 400 0 0 {name=MNREF8 L=4 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 370 0 1 {name=l128 lab=vbn}
+C {lab_pin.sym} 460 400 0 0 {name=l129 lab=vbn}
+C {lab_pin.sym} 500 430 0 1 {name=l130 lab=vss}
+C {lab_pin.sym} 500 400 0 1 {name=l131 lab=vss}
+T {eight units of W=4 L=4 in parallel, 12.5 nA each at 100 nA, deep in weak inversion so vbn leaves 150 mV for the iref source at 0.55 V and 0 C. Every mirror from vbn is built of the same unit} -360 470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MPTOP L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
