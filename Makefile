@@ -6,9 +6,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-BENCHES := ac noise cmrr loop_dm loop_cm startup drift power function thd
+BENCHES := ac noise cmrr loop_dm loop_cm startup drift swing recovery gatepath power function thd
+CROSSINGS := ff_hot_055,ss_cold_065,sf_cold_055,sf_cold_065,sf_hot_055,sf_hot_065,fs_cold_055,fs_cold_065,fs_hot_055,fs_hot_065,ss_cold_passives_low,ff_hot_passives_high
+CROSSING_RUN := signoff sim sweeps/crossings.toml startup function ac loop_cm --corner $(CROSSINGS) --samples 0 --out build/crossings
 
-.PHONY: all netlists sim test unit signoff skew-table reset-schematic clean
+.PHONY: all netlists sim test unit signoff skew-table crossings reset-schematic clean
 
 all: netlists
 
@@ -39,6 +41,11 @@ reset-schematic:
 
 skew-table: netlists
 	tclsh tools/skew_table.tcl > doc/skew_table.rst
+
+crossings: netlists
+	$(CROSSING_RUN)
+	tclsh tools/crossings.tcl sweeps/crossings.toml build/crossings/spec/values.csv "$(CROSSING_RUN)" > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 clean:
 	rm -rf build

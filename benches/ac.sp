@@ -1,4 +1,4 @@
-julvane ac: differential gain at 40 Hz, band edges, operating point and well junction share
+julvane ac: differential gain at 40 Hz, band edges, operating point, iref compliance and well junction share
 .include ../spice/core.spice
 .include ../spice/channel.spice
 .include fixture.spice
@@ -32,7 +32,11 @@ let vocm_op_mv = 1000*abs(vocm - v(vdd)/2)
 let vpw_v = v(xchannel.xcore.vpw)
 let vnw_v = v(xchannel.xcore.vnw)
 let vmid_error_mv = 1000*abs(v(vmid) - v(vdd)/2)
+let rst_op_mv = 1000*abs(v(xchannel.rst))
+let iref_compliance_mv = 1000*(v(vdd) - v(iref))
 echo "vocm_op_mv = $&vocm_op_mv"
+echo "rst_op_mv = $&rst_op_mv"
+echo "iref_compliance_mv = $&iref_compliance_mv"
 echo "vmid_error_mv = $&vmid_error_mv"
 echo "vpw_v = $&vpw_v"
 echo "vnw_v = $&vnw_v"
@@ -40,9 +44,10 @@ echo "vnw_v = $&vnw_v"
 alter vprobepw dc = $&vpw_v
 alter vprobenw dc = $&vnw_v
 op
-let junction = -i(vprobepw)
+* both wells: the p-well sources current into the nmos junctions, the n-well sinks it from the pmos ones
+let junction = abs(i(vprobepw)) + abs(i(vprobenw))
 let ota = -i(vddprobe)
-let junction_share_pct = 100*abs(junction)/ota
+let junction_share_pct = 100*junction/ota
 echo "junction_share_pct = $&junction_share_pct"
 let iota_ua = 1e6*ota
 echo "iota_ua = $&iota_ua"
@@ -50,8 +55,9 @@ echo "iota_ua = $&iota_ua"
 ac dec 20 0.01 10meg
 let gain = db(v(outp) - v(outn))
 meas ac gain_db find gain at=40
+* the high-pass edge here is set by the default gmin across the gate junctions, so it is the simulator's figure
 let edge = gain_db - 3
-meas ac f_high_pass_hz when gain=edge rise=1
+meas ac f_high_pass_simulator_hz when gain=edge rise=1
 meas ac f_low_pass_hz when gain=edge fall=1
 .endc
 .end

@@ -19,6 +19,10 @@ cloadn outn 0 2p
 + v(xchannel.xreset.count)=0 v(xchannel.xreset.fire_n)={vdd}
 
 .control
+op
+let rst_op_mv = 1000*abs(v(xchannel.rst))
+echo "rst_op_mv = $&rst_op_mv"
+
 ac lin 1 50 50
 let differential = mag(v(outp) - v(outn))
 set differential = "$&differential"

@@ -3,8 +3,9 @@ julvane drift: output common mode after the supply moves across its range, once 
 .include ../spice/channel.spice
 .include fixture.spice
 
-* start at the other end of the 0.55 to 0.65 V range, then move to the corner's supply over 100 ms
-vdd vdd 0 pwl(0 0 100u {1.2 - vdd} 10m {1.2 - vdd} 110m {vdd})
+* start at another supply, then move to the corner's supply between 10 and 110 ms
+.param start=0.6
+vdd vdd 0 pwl(0 0 100u {start} 10m {start} 110m {vdd})
 iref vdd iref 100n
 
 vp sp 0 0
@@ -16,10 +17,24 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-tran 50u 130m 0 50u
-let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
-meas tran vocm_before_mv find error at=10m
-meas tran vocm_error_mv find error at=130m
+set wr_singlescale
+set wr_vecnames
+echo "run vocm_error_mv" > worst.txt
+
+* from the other end of the 0.55 to 0.65 V range, and from 0.60 V
+let other = 1.2 - @vdd[pwl][7]
+foreach start $&other 0.6
+  alterparam start = $start
+  reset
+  option gmin=1e-18
+  tran 50u 150m 0 50u
+  let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
+  meas tran vocm_error_mv find error at=130m
+  echo "$start $&vocm_error_mv" >> worst.txt
+  let rst = v(xchannel.rst)
+  let supply = v(vdd)
+  wrdata rst_$start.txt rst supply
+end
 meas tran vpw_v find v(xchannel.xcore.vpw) at=130m
 .endc
 .end

@@ -33,6 +33,8 @@ izb 0 outp dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 op
+let rst_op_mv = 1000*abs(v(rst))
+echo "rst_op_mv = $&rst_op_mv"
 let vpw_v = v(vpw)
 let vnw_v = v(vnw)
 let vocm_op_mv = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)

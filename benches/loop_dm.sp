@@ -31,6 +31,8 @@ izb 0 gxb dc 0 ac 0 180
 set wr_singlescale
 set wr_vecnames
 op
+let rst_op_mv = 1000*abs(v(rst))
+echo "rst_op_mv = $&rst_op_mv"
 let vpw_v = v(xcore.vpw)
 echo "vpw_v = $&vpw_v"
 

@@ -19,6 +19,10 @@ cloadn outn 0 2p
 + v(xchannel.xreset.count)=0 v(xchannel.xreset.fire_n)={vdd}
 
 .control
+op
+let rst_op_mv = 1000*abs(v(xchannel.rst))
+echo "rst_op_mv = $&rst_op_mv"
+
 noise v(outp, outn) vd dec 20 1 200
 setplot noise2
 let vn_in_uvrms = 1e6*inoise_total

@@ -15,25 +15,34 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
+set wr_singlescale
+set wr_vecnames
 let level = @vp[dc]
 echo "run vocm_error_mv" > worst.txt
 
+* gates and wells settle through leakage only, so gmin must not stand in for it
 foreach electrodes $&level 0
   alter vp dc = $electrodes
   alter vn dc = $electrodes
+  option gmin=1e-18
   tran 10u 10m 0 10u
   let vocm = (v(outp) + v(outn))/2
   let error = 1000*(vocm - v(vdd)/2)
   meas tran error_at_end find error at=10m
   echo "$electrodes $&error_at_end" >> worst.txt
+  let rst = v(xchannel.rst)
+  let supply = v(vdd)
+  wrdata rst_$electrodes.txt rst supply
 end
 
 * reset timer, reference and wells of the last run, electrodes at 0 V
 let threshold = v(vdd)/2
-let rst = v(xchannel.rst)
 meas tran rst_fall when rst=threshold fall=1
 let t_release_ms = 1000*rst_fall - 0.1
 echo "t_release_ms = $&t_release_ms"
+meas tran rst_hold_v max rst from=0.2m to=1m
+let gate_error = 1000*abs(v(xchannel.ga) - v(outn))
+meas tran gate_settle_mv find gate_error at=$&rst_fall
 let vmid_error = 1000*abs(v(vmid) - v(vdd)/2)
 meas tran vmid_error_mv find vmid_error at=10m
 meas tran vpw_v find v(xchannel.xcore.vpw) at=10m

@@ -3,6 +3,7 @@ namespace import tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
+source [file join $root tools crossings.tcl]
 set cases [file join $root tests cases]
 set post [file join $root tools post.tcl]
 
@@ -211,6 +212,117 @@ test post-worst {the startup figure is the worse of two runs} -setup {
     list [figure [run_post worst vocm_error_mv $path] vocm_error_mv] [figure [run_post worst vocm_error_mv $reversed] vocm_error_mv]
 } -result {11.500 11.500}
 
+# re-fires and recovery
+
+# rst samples every 0.5 ms: high from 0.5 to 2 ms, then a pulse of 1 ms at each start
+proc rst_record {pulses {height 0.6} {supply 0.6}} {
+    set times {}
+    set values {}
+    set supplies {}
+    for {set step 0} {$step <= 100} {incr step} {
+        set time [expr {$step*0.5e-3}]
+        set value [expr {$time >= 0.5e-3 && $time < 2e-3 ? $supply : 0.0}]
+        foreach start $pulses {
+            if {$time >= $start && $time < $start + 1e-3} {
+                set value $height
+            }
+        }
+        lappend times $time
+        lappend values $value
+        lappend supplies $supply
+    }
+    list $times $values $supplies
+}
+
+proc write_rst {name pulses} {
+    lassign [rst_record $pulses] times values supplies
+    set text "time rst supply\n"
+    foreach time $times value $values supply $supplies {
+        append text "$time $value $supply\n"
+    }
+    makeFile $text $name
+}
+
+test refires-known {two pulses after the release count two, the power-up hold none} -body {
+    measure::refires {*}[rst_record {10e-3 30e-3}]
+} -result 2
+
+test refires-none {a release alone counts zero} -body {
+    measure::refires {*}[rst_record {}]
+} -result 0
+
+test refires-from {a pulse before the start time is not counted} -body {
+    measure::refires {*}[rst_record {10e-3 30e-3}] 20e-3
+} -result 1
+
+test refires-threshold {a 0.4 V pulse is high on a 0.6 V supply and low on 1.0 V} -body {
+    list [measure::refires {*}[rst_record {10e-3} 0.4 0.6]] [measure::refires {*}[rst_record {10e-3} 0.4 1.0]]
+} -result {1 0}
+
+test refires-never-released {a line that never falls fails} -body {
+    measure::refires {0 1e-3 2e-3} {0.6 0.6 0.6} {0.6 0.6 0.6}
+} -returnCodes error -match glob -result {*never falls*}
+
+test post-refires {the most of several records, in either order} -setup {
+    set one [write_rst rst_one.txt {10e-3}]
+    set three [write_rst rst_three.txt {10e-3 20e-3 30e-3}]
+} -body {
+    list [figure [run_post refires 0 $one $three] refire_count] [figure [run_post refires 0 $three $one] refire_count]
+} -result {3 3}
+
+test post-refires-no-time {a start time that is no number fails} -body {
+    run_post refires soon
+} -returnCodes error -match glob -result {*not a time*}
+
+# outputs 0.3 V apart until 30 ms, then 20 mV apart, around 0.3 V on a 0.6 V supply
+proc outputs_record {{rail_until 0} {glitch {}}} {
+    set text "time outp outn supply\n"
+    for {set step 0} {$step <= 500} {incr step} {
+        set time [expr {$step*0.1e-3}]
+        set difference [expr {$time < 30e-3 ? 0.3 : 0.02}]
+        if {$glitch ne "" && $time >= [lindex $glitch 0] && $time < [lindex $glitch 1]} {
+            set difference 0.1
+        }
+        set outp [expr {0.3 + $difference/2}]
+        set outn [expr {0.3 - $difference/2}]
+        if {$time < $rail_until} {
+            set outn 0.05
+            set outp 0.07
+        }
+        append text "$time $outp $outn 0.6\n"
+    }
+    return $text
+}
+
+proc recovery_of {text step} {
+    set path [makeFile $text outputs.txt]
+    set table [measure::read_table $path]
+    measure::recovery [measure::column $table time] [measure::column $table outp] \
+        [measure::column $table outn] [measure::column $table supply] $step
+}
+
+test recovery-known {outputs back 20 ms after a step at 10 ms} -body {
+    format %.4f [recovery_of [outputs_record] 10e-3]
+} -result 0.0200
+
+test recovery-rail {outputs close together but near a rail are not yet linear} -body {
+    format %.4f [recovery_of [outputs_record 38e-3] 10e-3]
+} -result 0.0280
+
+test recovery-left-again {a second excursion restarts the time} -body {
+    format %.4f [recovery_of [outputs_record 0 {40e-3 42e-3}] 10e-3]
+} -result 0.0320
+
+test recovery-never {outputs still apart at the end fail} -body {
+    recovery_of [outputs_record 60e-3] 10e-3
+} -returnCodes error -match glob -result {*outside the linear range*}
+
+test post-recovery {the post prints the recovery in ms} -setup {
+    set path [makeFile [outputs_record] outputs.txt]
+} -body {
+    figure [run_post recovery 10e-3 $path] recovery_ms
+} -result 20.000
+
 # generated schematic
 
 proc contents {path} {
@@ -228,6 +340,31 @@ test reset-schematic-current {the committed reset schematic is what its script w
 } -cleanup {
     removeDirectory generated
 } -result 1
+
+# crossings record
+
+test crossings-values {values land under their row and corner} -setup {
+    set path [makeFile "row,where,value,unit,netlist\nfunction,fs_cold_055,19.2,dB,schematic\nfunction,sf_hot_065,18.7,dB,schematic\n" values.csv]
+} -body {
+    set rows [crossings::read_values $path]
+    list [dict get $rows function fs_cold_055] [dict get $rows function sf_hot_065] [crossings::cell $rows startup fs_cold_055]
+} -result {19.2 18.7 {not measured}}
+
+test crossings-garbled {a value that is no number fails} -setup {
+    set path [makeFile "row,where,value,unit,netlist\nfunction,fs_cold_055,high,dB,schematic\n" values.csv]
+} -body {
+    crossings::read_values $path
+} -returnCodes error -match glob -result {*not a number*}
+
+test crossings-missing {a missing values table fails} -body {
+    crossings::read_values [file join $cases no_such_values.csv]
+} -returnCodes error -match glob -result {*nothing to read*}
+
+test crossings-corners {corners are read in order with their passives} -setup {
+    set path [makeFile "include = \"x\"\n\n\[\[corner\]\]\nname = \"fs_hot_055\"\nprocess = \"fs\"\nvdd = 0.55\ntemp = 70\n\n\[\[corner\]\]\nname = \"ss_cold_passives_low\"\nprocess = \"ss\"\nvdd = 0.55\ntemp = 0\nres = \"low\"\ncap = \"low\"\n\n\[\[bench\]\]\nname = \"ac\"\n" crossings.toml]
+} -body {
+    lmap corner [crossings::read_corners $path] {list [dict get $corner name] [dict get $corner vdd] [dict get $corner res]}
+} -result {{fs_hot_055 0.55 typical} {ss_cold_passives_low 0.55 low}}
 
 # inputs that must fail
 

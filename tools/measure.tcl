@@ -188,3 +188,50 @@ proc measure::worst {values} {
     }
     return $worst
 }
+
+# rises of a line through half the supply after it was first released
+proc measure::refires {times values supplies {from 0}} {
+    set released 0
+    set count 0
+    set last_high {}
+    foreach time $times value $values supply $supplies {
+        set high [expr {$value > 0.5*$supply}]
+        if {$last_high ne ""} {
+            if {$last_high && !$high} {
+                set released 1
+            } elseif {!$last_high && $high && $released && $time > $from} {
+                incr count
+            }
+        }
+        set last_high $high
+    }
+    if {!$released} {
+        error "the line never falls through half the supply"
+    }
+    return $count
+}
+
+# time from the step until the outputs stay inside the linear range: each
+# output margin from a rail and the difference under differential
+proc measure::recovery {times outp outn supplies step {margin 0.1} {differential 0.05}} {
+    set entered {}
+    set seen 0
+    foreach time $times p $outp n $outn supply $supplies {
+        if {$time < $step} continue
+        set seen 1
+        set linear [expr {abs($p - $n) < $differential
+            && min($p, $n) > $margin && max($p, $n) < $supply - $margin}]
+        if {!$linear} {
+            set entered {}
+        } elseif {$entered eq ""} {
+            set entered $time
+        }
+    }
+    if {!$seen} {
+        error "no record after the step"
+    }
+    if {$entered eq ""} {
+        error "the outputs are outside the linear range at the end of the record"
+    }
+    expr {$entered - $step}
+}

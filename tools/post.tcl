@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# usage: post.tcl loop|gain|thd [FILE], post.tcl worst NAME [FILE]
+# usage: post.tcl loop|gain|thd [FILE], post.tcl worst NAME [FILE],
+# post.tcl refires [FROM [FILE...]], post.tcl recovery STEP [FILE]
 # FILE defaults to the run folder's record
 
 source [file join [file dirname [info script]] measure.tcl]
@@ -69,9 +70,52 @@ proc post_worst {} {
     puts [format "%s = %.3f" $name [expr {abs([measure::worst [measure::column $table $name]])}]]
 }
 
+# re-fires of rst after its first release, the most of every record
+proc post_refires {} {
+    global argv env
+    set from [lindex $argv 1]
+    if {$from eq ""} {
+        set from 0
+    }
+    if {![string is double -strict $from]} {
+        error "not a time: $from"
+    }
+    set paths [lrange $argv 2 end]
+    if {![llength $paths]} {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            error "no SIGNOFF_DIR and no file given"
+        }
+        set paths [lsort [glob -nocomplain -directory $env(SIGNOFF_DIR) rst_*.txt]]
+        if {![llength $paths]} {
+            error "no rst records in $env(SIGNOFF_DIR)"
+        }
+    }
+    set most 0
+    foreach path $paths {
+        set table [measure::read_table $path]
+        set count [measure::refires [measure::column $table time] [measure::column $table rst] \
+            [measure::column $table supply] $from]
+        set most [expr {max($most, $count)}]
+    }
+    puts "refire_count = $most"
+}
+
+# time back to the linear range after an electrode step at STEP seconds
+proc post_recovery {} {
+    global argv
+    set step [lindex $argv 1]
+    if {![string is double -strict $step]} {
+        error "not a step time: $step"
+    }
+    set table [measure::read_table [record outputs.txt 2]]
+    set seconds [measure::recovery [measure::column $table time] [measure::column $table outp] \
+        [measure::column $table outn] [measure::column $table supply] $step]
+    puts [format "recovery_ms = %.3f" [expr {1000.0*$seconds}]]
+}
+
 set mode [lindex $argv 0]
-if {$mode ni {loop gain thd worst}} {
-    puts stderr "usage: post.tcl loop|gain|thd \[FILE\] or post.tcl worst NAME \[FILE\]"
+if {$mode ni {loop gain thd worst refires recovery}} {
+    puts stderr "usage: post.tcl loop|gain|thd \[FILE\], post.tcl worst NAME \[FILE\], post.tcl refires \[FROM \[FILE...\]\] or post.tcl recovery STEP \[FILE\]"
     exit 2
 }
 if {[catch {post_$mode} message]} {

@@ -1,0 +1,35 @@
+julvane swing: output common mode with 134 mV of differential output
+.include ../spice/core.spice
+.include ../spice/channel.spice
+.include fixture.spice
+
+.param step=0.014
+vdd vdd 0 pwl(0 0 100u {vdd})
+iref vdd iref 100n
+
+* electrode step at 30 ms, sized from the 40 Hz gain
+vp sp 0 dc 0 ac 0.5 pwl(0 0 30m 0 30.1m {step/2})
+vn sn 0 dc 0 ac 0.5 180 pwl(0 0 30m 0 30.1m {-step/2})
+xep sp inp electrode
+xen sn inn electrode
+xchannel inp inn outp outn iref vmid vdd 0 channel
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+ac lin 1 40 40
+let gain = mag(v(outp) - v(outn))
+let step = 0.134/gain
+alterparam step = $&step
+reset
+
+* the gates hold their charge through leakage only, so gmin must not stand in for it
+option gmin=1e-18
+tran 20u 45m 0 20u
+let difference = 1000*(v(outp) - v(outn))
+let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
+meas tran vdiff_mv find difference at=45m
+meas tran vocm_error_mv find error at=45m
+meas tran vocm_before_mv find error at=30m
+.endc
+.end
