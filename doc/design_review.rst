@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named. Findings 1 to 11 come from the first review and finding 12 from a second reading of the plan, whose case was then simulated on the channel.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named. Findings 1 to 11 come from the first review and finding 12 from a second reading of the plan, whose case was then simulated on the channel. Findings 13 to 23 come from a review of the built channel, which ran its own decks on the schematic netlists through the crossings and 30 mismatch samples, and findings 24 to 26 from a review of the amended plan.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the DDA polarity reversed, the operating point can sit on the metastable point, and a margin read as 180 degrees plus the phase passes at 250 degrees.
      - medium
      - The loop measure refuses a loop whose low-frequency phase is not that of negative feedback and unwraps the phase from the lowest frequency.
-     - ``margin-swapped-sign`` in tests/all.tcl; the planted polarity fault is not built yet and is listed in signoff/pending
+     - ``margin-swapped-sign`` in tests/all.tcl; the planted fault ``tests/faults/dda_polarity.patch``, which swaps the DDA's sense inputs and is caught by the startup row
    * - 8
      - With N = 10 and the OTA at its 34 dB floor, the gain is 18.0 dB, on the binding limit.
      - medium
@@ -72,3 +72,73 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - high
      - The reset block also watches the output common mode against vmid, with a window of 34 to 52 mV either side (by corner) set by W ratios of weak-inversion pairs. Once the common mode has stayed outside it for about 2 ms, the timer is restarted and the gates are reset again. With this the same case ends 4.3 mV from vdd/2.
      - supply_drift row at every corner (``benches/drift.sp``), refire figures of ``benches/blocks/reset.sp``
+   * - 13
+     - The DDA summed both outputs on one side of a single tail, so in weak inversion it balanced at vmid - nUT ln cosh(d/nUT). A 30 mV differential electrode step at tt left the common mode 104 mV low, and the re-fire detector saw the same skewed mean.
+     - high
+     - A true difference-difference sense in the DDA, each output with its own pair and tail against vmid and the drain currents summed, so the balance sits at the mean at any swing. The reset block's window detector uses the same structure.
+     - swing_common_mode row at every corner (``benches/swing.sp``), the common-mode error at 0, 134 and 200 mV printed by ``benches/blocks/dda.sp``
+   * - 14
+     - The default gmin, not the circuit, set the high-pass corner and every settling time, and with gmin at 1e-18 a 30 mV electrode step left the outputs 254 mV apart for minutes at tt.
+     - high
+     - The high-pass corner is reported from the gate-path resistance at gmin 1e-18, and the ac bench's figure is named as the simulator's. The reset block also fires on a differential overload or an output near a rail (fast restore). Settling and recovery benches run at gmin 1e-18.
+     - gate_path row at ff_hot and ``f_high_pass_hz`` of ``benches/gatepath.sp`` at every corner, recovery row at every corner (``benches/recovery.sp``)
+   * - 15
+     - At the four fs crossings the DDA sat at its end and the common-mode loop never crossed 0 dB. At fs, 0 C, 0.55 V the trip point sat just outside the window and the reset fired every 3.1 ms, which cost 2 dB of gain.
+     - high
+     - A lockout after a re-fire that leaves the common mode outside the window, so the channel fires once and amplifies. The common-mode error at fs stays listed in ``signoff/pending`` with its figure.
+     - ``make crossings`` (doc/crossings.rst: gain from power-up and re-fire count at every crossing)
+   * - 16
+     - At fs, 0 C, 0.55 V the 0.42/0.5 reset switch passed about 1 nA and left the gates 285 mV from their outputs at release.
+     - medium
+     - rst is lifted to about 2 vdd during every hold, and the switch is 0.42/2.
+     - ``gate_settle_mv`` of the startup bench in doc/crossings.rst, ``gate_settle_mv`` of ``benches/blocks/reset.sp`` at fs, 0 C, 0.55 V
+   * - 17
+     - The W/L 1/4 vbn diode left 30 to 37 mV for the iref source at 0.55 V and 0 C, and two of the DDA's stacked tail devices ran at under 1 UT.
+     - medium
+     - vbn comes from eight W=4 L=4 units in weak inversion, every mirror from vbn is built of the same unit, and the DDA has no stacked tail.
+     - iref_compliance row at every corner and in doc/crossings.rst, the stacked-device check printed by ``benches/blocks/dda.sp`` at ss_cold and ff_hot
+   * - 18
+     - The operating point could settle on the reset latch's balance point with rst near 0.33 V and the switches half on, which voided ac, noise, cmrr and loop runs at ff and in several mismatch samples.
+     - medium
+     - The reset block's timing is monostable and has one DC solution, so the benches carry no nodesets. Each operating-point bench prints rst.
+     - rst_ac, rst_noise, rst_loop_dm and rst_loop_cm rows at every corner, rst_cmrr over the 30 cmrr samples
+   * - 19
+     - The re-fire window of 34 to 52 mV lay outside the 30 mV limit, and a supply move from 0.60 to 0.65 V at ff_hot left the common mode 31.6 mV away.
+     - medium
+     - A window of 20 to 25 mV, set by a current from vbn through a poly resistor.
+     - supply_drift row, whose bench starts at both 0.60 V and the other end of the range; re-fire window edges printed by ``benches/blocks/reset.sp``
+   * - 20
+     - At ff, 0.55 V, 70 C the n-well sat 4 mV under vdd with -20 dB of common-mode loop gain at DC, and at sf, 0.65 V, 70 C the DC loop gain was 4 dB.
+     - medium
+     - The crossings record prints the loop's DC gain, and the wells' reach is stated.
+     - ``make crossings`` (doc/crossings.rst)
+   * - 21
+     - The junction-share row counted only the p-well.
+     - low
+     - Both wells are counted.
+     - junction_share row (``benches/ac.sp``)
+   * - 22
+     - The pseudo-resistor's gate-side device had its n-well on the gate, whose junction to the substrate leaked onto the floating gate.
+     - low
+     - No well on the gate side of the pseudo-resistor.
+     - ``gate_offset_mv`` of ``benches/gatepath.sp`` at every corner
+   * - 23
+     - The README's estimate of the unmodelled feedback noise left out the reset switch, which sets most of the gate path at ff_hot.
+     - low
+     - The estimate is taken from the whole gate path at each corner.
+     - ``feedback_noise_uvrms`` of ``benches/gatepath.sp`` at every corner, noise note in the README
+   * - 24
+     - A window inside 30 mV sees the DDA offset, loop residue and charge injection, so an offset sample could fire every few ms, and a trigger on the DDA's end of range would fire in normal operation at ss_cold.
+     - high
+     - Window of 20 to 25 mV from a poly resistor, detector-visible error held near 10 mV by the sense devices' area, no end-of-range trigger, and the lockout of finding 15.
+     - startup_refires and supply_drift_refires rows, and the same over 30 mismatch samples at every corner; doc/crossings.rst
+   * - 25
+     - Widening the reset switch to settle the gates at fs would have brought the gate path at ff_hot to 12.6 pS, about 5 uVrms of noise and a 1 Hz corner.
+     - high
+     - The switch is driven harder rather than made wider, and the gate path stays at 5e11 ohm or more at ff_hot.
+     - gate_path row at ff_hot; ``gate_settle_mv`` in doc/crossings.rst
+   * - 26
+     - Bulk-driven inputs on a shared tail still let the common mode fall 16 to 21 mV at 134 mV of differential output.
+     - medium
+     - The difference-difference sense of finding 13.
+     - swing_common_mode row at every corner

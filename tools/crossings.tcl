@@ -81,6 +81,7 @@ proc crossings::table {corners rows} {
         {vocm_operating_point "Common mode at the operating point (mV)" %.1f}
         {pm_common_mode "Common-mode margin (deg)" %.1f}
         {loop_dc_gain "Common-mode loop gain at 1 mHz (dB)" %.1f}
+        {iref_compliance "Left for iref (mV)" %.0f}
     }
     set text ".. list-table::\n   :header-rows: 1\n\n   * - Crossing\n     - Process\n     - vdd (V)\n     - Temperature (C)\n     - Passives\n"
     foreach column $columns {
