@@ -1,60 +1,72 @@
-common-mode loop of the ota wells closed through the dda
+julvane dda: output common mode held through the wells at a forced differential output
+.param vdiff=0
 
-* loop under test
-xota ga gb outa outb vpw vnw vdd vdd 0 ota
-xdda ina inb vmid vbn vpw vnw vdda 0 dda
-cwp vpw 0 2p
-cwn vnw 0 2p
-coa outa 0 2p
-cob outb 0 2p
-
-* in-phase injection at the dda inputs, zero at dc
-vina ina outa dc 0 ac 1
-vinb inb outb dc 0 ac 1
-
-* supply ramp, reference and bias
-vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+* rst at vdd closes the reset switches, so each inverter sits at its trip point
+xota ga gb outa outb vpw vnw rst vdd 0 ota
+xdda outa outb vmid vbn vpw vnw vdda 0 dda
+xbias iref vbn vmid vdd 0 bias
+vdd vdd 0 {vdd}
+vrst rst 0 {vdd}
 vsense vdd vdda 0
-vmid vmid 0 dc {vdd/2} pwl(0 0 100u {vdd/2})
-iref vdd vbn dc 100n pwl(0 0 100u 100n)
-xref vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
-+ as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-+ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+iref vdd iref 100n
+
+* floating source across the outputs, the common mode is left to the loop
+vdiff outa outb {vdiff}
 
 .control
-set num_threads=1
-option method=gear reltol=1e-4
+* default gmin; every figure is a dc operating point of the closed loop
+let ut = 8.617333e-5*($temp + 273.15)
 
-* power-up and settling
-tran 2u 5.1m 0 10u
-meas tran outa_end find v(outa) at=5.1m
-meas tran outb_end find v(outb) at=5.1m
-meas tran vpw_end find v(vpw) at=5.1m
-meas tran vnw_end find v(vnw) at=5.1m
-meas tran supply_end avg i(vsense) from=4.6m to=5.1m
-let vdd_end = v(vdd)[length(v(vdd)) - 1]
-let vocm_error_mv = 1000*abs((outa_end + outb_end)/2 - vdd_end/2)
-let vpw_v = vpw_end
-let vnw_v = vnw_end
-let idda_ua = 1e6*supply_end
-echo "vocm_error_mv = $&vocm_error_mv"
-echo "vpw_v = $&vpw_v"
-echo "vnw_v = $&vnw_v"
-echo "idda_ua = $&idda_ua"
+foreach mv 0 134 200
+  let step = $mv/1000
+  alterparam vdiff = $&step
+  reset
+  op
+  let vocm = (v(outa) + v(outb))/2
+  let vocm_error = 1000*abs(vocm - v(vdd)/2)
+  let sense_error = 1000*abs(vocm - v(vmid))
+  let rst = v(rst)
+  echo "vocm_error_$mv{}_mv = $&vocm_error"
+  echo "sense_error_$mv{}_mv = $&sense_error"
+  echo "rst_$mv{}_v = $&rst"
 
-* ac runs at a fresh dc point, op_shift_mv tells how far it sits from the settled transient
-op
-let op_shift_mv = 1000*abs(v(vpw) - tran1.vpw_end)
-echo "op_shift_mv = $&op_shift_mv"
+  if $mv = 0
+    let vpw = v(vpw)
+    let vnw = v(vnw)
+    let idda = 1e6*i(vsense)
+    echo "vpw_v = $&vpw"
+    echo "vnw_v = $&vnw"
+    echo "idda_ua = $&idda"
 
-* dda gain from its input common mode to the mean of the wells
-ac dec 20 0.01 10meg
-let gain = 0.5*(v(vpw) + v(vnw)) / (0.5*(v(ina) + v(inb)))
-let gain_mag = abs(gain)
-let gain_db = db(gain_mag[0])
-meas ac unity when gain_mag=1 fall=1
-let ugf_hz = unity
-echo "gain_db = $&gain_db"
-echo "ugf_hz = $&ugf_hz"
+    * drain-source voltage of every device in the dda, in UT
+    let vds = vector(16)
+    let vds[0] = v(xdda.stage1) - v(xdda.taila)
+    let vds[1] = v(xdda.mirror) - v(xdda.taila)
+    let vds[2] = v(xdda.stage1) - v(xdda.tailb)
+    let vds[3] = v(xdda.mirror) - v(xdda.tailb)
+    let vds[4] = v(xdda.taila)
+    let vds[5] = v(xdda.tailb)
+    let vds[6] = v(vdd) - v(xdda.stage1)
+    let vds[7] = v(vdd) - v(xdda.mirror)
+    let vds[8] = v(xdda.mirror)
+    let vds[9] = v(xdda.stage1)
+    let vds[10] = v(xdda.pbias)
+    let vds[11] = v(vdd) - v(xdda.pbias)
+    let vds[12] = v(vdd) - v(xdda.pairwell)
+    let vds[13] = v(xdda.pairwell)
+    let vds[14] = v(vnw)
+    let vds[15] = v(vdd) - v(vnw)
+    let vds = vds/ut
+    set devices = ( msensea msensearef msenseb msensebref mtaila mtailb mloadx mloady mmiry mmirx mbias mpbias mwellsrc mwell mdrv mpull )
+    let k = 0
+    foreach device $devices
+      let each = vds[k]
+      echo "vds_$device{}_ut = $&each"
+      let k = k + 1
+    end
+    let vds_min_ut = vecmin(vds)
+    echo "vds_min_ut = $&vds_min_ut"
+  end
+end
 .endc
 .end
