@@ -10,21 +10,9 @@ set areas [join {
     {nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 } \n]
 
-# tuned sizes
-set sizes {
-    sense {2 10}
-    mirror_length 8
-    low_ratio {7 2}
-    high_ratio {4 12}
-    count_cap {23.5 23.5}
-    bias_diode 16
-    reset_stack 3
-    supply {4 1}
-    fill {3 4}
-}
-
 set lines {}
 set label 0
+set count 0
 
 proc pin {x y net {left 0}} {
     global lines label
@@ -38,9 +26,14 @@ proc text {string x y {size 0.15}} {
     lappend lines "T {$string} $x $y 0 0 $size $size {}"
 }
 
-proc device {kind name x y width length drain gate source body why {fingers 1}} {
+proc title {string x y} {
+    text $string [expr {$x - 40}] [expr {$y - 160}] 0.3
+}
+
+# kind is nfet or pfet, flavour lvt or std
+proc device {kind name x y width length drain gate source body why {fingers 1} {flavour lvt}} {
     global lines areas
-    set model ${kind}_01v8_lvt
+    set model [expr {$flavour eq "lvt" ? "${kind}_01v8_lvt" : "${kind}_01v8"}]
     lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name L=$length W=$width nf=$fingers mult=1\n$areas model=$model spiceprefix=X}"
     if {$kind eq "nfet"} {
         set top $drain
@@ -63,7 +56,58 @@ proc capacitor {name x y width length top bottom why} {
     lappend lines "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$width L=$length MF=1 spiceprefix=X}"
     pin $x [expr {$y - 30}] $top
     pin $x [expr {$y + 30}] $bottom
+    if {$why ne ""} {
+        text $why [expr {$x + 60}] [expr {$y - 40}]
+    }
+}
+
+proc resistor {name x y length plus minus body why} {
+    global lines
+    lappend lines "C {sky130_fd_pr/res_xhigh_po_0p35.sym} $x $y 0 0 {name=$name L=$length model=res_xhigh_po_0p35 spiceprefix=X mult=1}"
+    pin $x [expr {$y - 30}] $plus
+    pin $x [expr {$y + 30}] $minus
+    pin [expr {$x - 20}] $y $body 1
     text $why [expr {$x + 60}] [expr {$y - 40}]
+}
+
+# series stack of vbn units from top to vss, one row
+proc stack {prefix x y units top why} {
+    for {set i 1} {$i <= $units} {incr i} {
+        set drain [expr {$i == 1 ? $top : "${prefix}_$i"}]
+        set source [expr {$i == $units ? "vss" : "${prefix}_[expr {$i + 1}]"}]
+        set note [expr {$i == 1 ? $why : ""}]
+        device nfet M[string toupper $prefix]$i [expr {$x + ($i - 1) * 260}] $y 4 4 \
+            $drain vbn $source vss $note
+    }
+}
+
+# static gates, lvt, minimum width nmos and twice as wide pmos
+proc inverter {name x y in out {supply vdd} {why ""}} {
+    device pfet MP$name $x $y 1 1 $out $in $supply $supply $why
+    device nfet MN$name $x [expr {$y + 140}] 0.42 1 $out $in vss vss ""
+}
+
+proc nand2 {name x y a b out} {
+    device pfet MP${name}A $x $y 1 1 $out $a vdd vdd ""
+    device pfet MP${name}B [expr {$x + 260}] $y 1 1 $out $b vdd vdd ""
+    device nfet MN${name}A $x [expr {$y + 140}] 0.42 1 $out $a ${name}_mid vss ""
+    device nfet MN${name}B $x [expr {$y + 280}] 0.42 1 ${name}_mid $b vss vss ""
+}
+
+proc nand3 {name x y a b c out} {
+    device pfet MP${name}A $x $y 1 1 $out $a vdd vdd ""
+    device pfet MP${name}B [expr {$x + 260}] $y 1 1 $out $b vdd vdd ""
+    device pfet MP${name}C [expr {$x + 520}] $y 1 1 $out $c vdd vdd ""
+    device nfet MN${name}A $x [expr {$y + 140}] 0.42 1 $out $a ${name}_ab vss ""
+    device nfet MN${name}B $x [expr {$y + 280}] 0.42 1 ${name}_ab $b ${name}_bc vss ""
+    device nfet MN${name}C $x [expr {$y + 420}] 0.42 1 ${name}_bc $c vss vss ""
+}
+
+proc nor2 {name x y a b out} {
+    device pfet MP${name}A $x $y 2 1 ${name}_mid $a vdd vdd ""
+    device pfet MP${name}B $x [expr {$y + 140}] 2 1 $out $b ${name}_mid vdd ""
+    device nfet MN${name}A $x [expr {$y + 280}] 0.42 1 $out $a vss vss ""
+    device nfet MN${name}B [expr {$x + 260}] [expr {$y + 280}] 0.42 1 $out $b vss vss ""
 }
 
 lappend lines \
@@ -73,159 +117,216 @@ set index 0
 foreach port {vbn outa outb vmid rst vdd vss} {
     lappend lines "C {iopin.sym} -400 [expr {-200 + 20 * $index}] 0 0 {name=p[incr index] lab=$port}"
 }
+text "units are nfet_01v8_lvt W=4 L=4 with the gate on vbn, about 13 nA each, stacked to divide" -40 -460 0.2
 
-# timer current
-text "timer current" -40 -360 0.3
-set stack 32
-set columns 8
-for {set i 0} {$i < $stack} {incr i} {
-    set x [expr {($i % $columns) * 260}]
-    set y [expr {-200 + ($i / $columns) * 200}]
-    set drain [expr {$i == 0 ? "ramp" : "tap$i"}]
-    set source [expr {$i == $stack - 1 ? "vss" : "tap[expr {$i + 1}]"}]
+# timer
+set x 0
+set y 0
+title "timer" $x $y
+capacitor CR $x $y 52 52 ramp vdd \
+    "about 5.4 pF, bottom plate on vdd so that ramp follows the supply up, 16 units empty it to the trip in about 2 ms"
+stack timer [expr {$x + 400}] $y 16 ramp "16 in series, about 0.8 nA"
+inverter TRIP $x [expr {$y + 200}] ramp done vdd "trips near vdd/2, done falls for the hold"
+device nfet MSNAP [expr {$x + 400}] [expr {$y + 200}] 0.42 4 ramp done snap vss \
+    "snaps ramp to vss once done rises, so the release is one clean edge"
+device nfet MSNAPF [expr {$x + 400}] [expr {$y + 340}] 0.42 1 snap fire_n vss vss \
+    "opens the snap while the fill runs"
+device pfet MFILLA [expr {$x + 800}] [expr {$y + 200}] 2 0.5 fillmid fire_n vdd vdd \
+    "fills CR within microseconds at ss_cold"
+device pfet MFILLB [expr {$x + 800}] [expr {$y + 340}] 2 0.5 ramp fire_n fillmid vdd \
+    "as MFILLA, its source sits at vss when idle, so no leakage reaches ramp during a hold"
+device nfet MFILLD [expr {$x + 1200}] [expr {$y + 340}] 0.42 1 fillmid fire_n vss vss \
+    "holds the fill midpoint at vss when idle"
+inverter HOLD [expr {$x + 1600}] [expr {$y + 200}] done hold
+
+# oscillator
+set x 0
+set y 1000
+title "pump clock" $x $y
+text "ring of five, each falling edge starved by one unit into 0.4 pF, about 15 kHz at every corner, runs only while hold is high" \
+    [expr {$x - 40}] [expr {$y - 120}]
+set nodes {ring1 ring2 ring3 ring4 ring5}
+for {set i 0} {$i < 5} {incr i} {
+    set out [lindex $nodes $i]
+    set in [lindex $nodes [expr {($i + 4) % 5}]]
+    set left [expr {$x + $i * 600}]
+    device pfet MPRING[expr {$i + 1}] $left $y 1 1 $out $in vdd vdd ""
     if {$i == 0} {
-        set why "$stack in series give about 0.8 nA, W=1 as in the vbn diode keeps the ratio over corners"
-    } else {
-        set why "as MT1"
+        device pfet MPRINGE [expr {$left + 260}] $y 1 1 $out hold vdd vdd "enable"
     }
-    device nfet MT[expr {$i + 1}] $x $y 1 20 $drain vbn $source vss $why
+    device nfet MNRING[expr {$i + 1}] $left [expr {$y + 140}] 0.42 1 $out $in ring${i}_a vss ""
+    if {$i == 0} {
+        device nfet MNRINGE $left [expr {$y + 280}] 0.42 1 ring0_a hold ring0_b vss ""
+        device nfet MURING[expr {$i + 1}] $left [expr {$y + 420}] 4 4 ring0_b vbn vss vss "one unit"
+    } else {
+        device nfet MURING[expr {$i + 1}] $left [expr {$y + 280}] 4 4 ring${i}_a vbn vss vss "one unit"
+    }
+    capacitor CRING[expr {$i + 1}] [expr {$left + 300}] [expr {$y + 200}] 14 14 $out vss ""
 }
+inverter CLK1 $x [expr {$y + 700}] ring5 clock1_n
+device pfet MPPHI1 [expr {$x + 400}] [expr {$y + 700}] 4 0.5 phi1 clock1_n vdd vdd \
+    "drives 0.2 pF within a microsecond at ss_cold"
+device nfet MNPHI1 [expr {$x + 400}] [expr {$y + 840}] 2 0.5 phi1 clock1_n vss vss ""
+device pfet MPPHI2 [expr {$x + 800}] [expr {$y + 700}] 4 0.5 phi2 phi1 vdd vdd "as MPPHI1"
+device nfet MNPHI2 [expr {$x + 800}] [expr {$y + 840}] 2 0.5 phi2 phi1 vss vss ""
 
-# ramp capacitor
-set base 2300
-text "ramp capacitor" [expr {$base - 40}] -360 0.3
-capacitor CR $base -200 49 50 ramp vdd \
-    "about 5 pF for 1.7 ms at tt, bottom plate on vdd"
+# bootstrap
+set x 0
+set y 2200
+title "bootstrap" $x $y
+text "cross-coupled doubler, rst reaches about 2 vdd, every pmos has its n-well on rst, the highest node" \
+    [expr {$x - 40}] [expr {$y - 120}]
+capacitor CP1 $x $y 10 10 pump1 phi1 "about 0.2 pF, ten times the load on pump1"
+capacitor CP2 [expr {$x + 400}] $y 10 10 pump2 phi2 "as CP1"
+device nfet MNX1 [expr {$x + 800}] $y 1 1 vdd pump2 pump1 vss "recharges pump1 to vdd"
+device nfet MNX2 [expr {$x + 1200}] $y 1 1 vdd pump1 pump2 vss "as MNX1"
+device pfet MPX1 [expr {$x + 800}] [expr {$y + 200}] 1 1 rst pump2 pump1 rst "passes pump1 at 2 vdd to rst"
+device pfet MPX2 [expr {$x + 1200}] [expr {$y + 200}] 1 1 rst pump1 pump2 rst "as MPX1"
+device nfet MNOFF1 [expr {$x + 1600}] $y 0.42 1 pump1 done vss vss \
+    "empties the pump between holds so no junction to rst is forward biased"
+device nfet MNOFF2 [expr {$x + 1600}] [expr {$y + 200}] 0.42 1 pump2 done vss vss "as MNOFF1"
+device nfet MNRST [expr {$x + 2000}] $y 0.42 1 rst done vss vss \
+    "holds rst at vss between holds"
 
-# trip detector
-text "trip detector" [expr {$base + 460}] -360 0.3
-set x [expr {$base + 500}]
-device pfet MP1 $x -200 2 8 done ramp vdd vdd \
-    "long L for a low through-current near the trip"
-device nfet MN1 $x 0 1 8 done ramp vss vss \
-    "trip near vdd/2 with MP1 at tt"
-capacitor CD $x 200 6 6 done vss \
-    "holds done low while the supply ramps, against the coupling from ramp and vdd"
-device nfet MF $x 400 1 2 ramp done latch vss \
-    "positive feedback snaps ramp to vss once done rises, no chatter"
-device nfet MFS $x 600 1 1 latch fire_n vss vss \
-    "W as MF, short L keeps the latch strong, opens it while the filter fires"
-
-# output
-text "output" [expr {$base + 960}] -360 0.3
-set x [expr {$base + 1000}]
-device pfet MP2 $x -200 0.42 1 rst done vdd vdd \
-    "minimum size, the load is a few fF of switch gates"
-device nfet MN2 $x 0 0.42 1 rst done vss vss \
-    "minimum size, pulls rst and CH to vss within microseconds"
-capacitor CH $x 200 7 7 rst vdd \
-    "about 0.1 pF makes rst follow vdd during the ramp, before MP2 conducts at ss_cold"
-
-# common mode high
-lassign [dict get $sizes sense] width length
-set mirror [dict get $sizes mirror_length]
-set top 900
-text "common mode high" -40 [expr {$top - 160}] 0.3
-text "the series pair conducts like its lower gate, so a differential swing never reads as high" \
-    -40 [expr {$top - 120}]
-device nfet MHB 0 $top $width $length cmhigh_n outb highmid vss \
-    "20 um2 of gate for matching, weak inversion at vmid"
-device nfet MHA 0 [expr {$top + 200}] $width $length highmid outa vss vss "as MHB"
-device nfet MHR2 400 $top $width $length highref vmid highrefmid vss \
-    "same stack as MHB and MHA, on vmid"
-device nfet MHR1 400 [expr {$top + 200}] $width $length highrefmid vmid vss vss "as MHR2"
-lassign [dict get $sizes high_ratio] diode output
-device pfet MPHD 800 $top $diode $mirror highref highref vdd vdd \
-    "$diode units, long L for mirror matching" $diode
-device pfet MPHO 1200 $top $output $mirror cmhigh_n highref vdd vdd \
-    "$output/$diode of MPHD sets the threshold n UT ln($output/$diode) above vmid, 34 to 52 mV over corners" $output
-
-# common mode low
-set top [expr {$top + 600}]
-text "common mode low" -40 [expr {$top - 160}] 0.3
-text "the parallel pair conducts like its higher gate, so a differential swing never reads as low" \
-    -40 [expr {$top - 120}]
-device nfet MLA 0 $top $width $length cmlow outa vss vss "as MHB"
-device nfet MLB 400 $top $width $length cmlow outb vss vss "as MHB"
-device nfet MLR 800 $top [expr {2 * $width}] $length lowref vmid vss vss \
-    "two units, as MLA and MLB together" 2
-lassign [dict get $sizes low_ratio] diode output
-device pfet MPLD 1200 $top $diode $mirror lowref lowref vdd vdd \
-    "$diode units, long L for mirror matching" $diode
-device pfet MPLO 1600 $top $output $mirror cmlow lowref vdd vdd \
-    "$output/$diode of MPLD sets the threshold n UT ln($diode/$output) below vmid, 39 to 51 mV over corners" $output
-device pfet MPLI 2000 $top 0.42 4 cmlow_n cmlow vdd vdd \
-    "long L for a low through-current near the threshold"
-device nfet MNLI 2000 [expr {$top + 200}] 0.42 4 cmlow_n cmlow vss vss "as MPLI"
-
-# filter bias
-set left 2800
-set top 900
-set diode [dict get $sizes bias_diode]
-text "filter bias" [expr {$left - 40}] [expr {$top - 160}] 0.3
-for {set i 0} {$i < 8} {incr i} {
-    set x [expr {$left + ($i % 4) * 400}]
-    set y [expr {$top + 200 + ($i / 4) * 200}]
-    set drain [expr {$i == 0 ? "pbias" : "btap$i"}]
-    set source [expr {$i == 7 ? "vss" : "btap[expr {$i + 1}]"}]
-    set why [expr {$i == 0 ? "8 in series, about 3 nA, W=1 as in the vbn diode" : "as MB1"}]
-    device nfet MB[expr {$i + 1}] $x $y 1 20 $drain vbn $source vss $why
+# window reference pairs
+set x 0
+set y 3200
+title "common mode window" $x $y
+text "each pair has its tail on one side only, so at balance half the tail, about 3.3 nA, runs through its resistor and sets the offset to I R, about 22 mV" \
+    [expr {$x - 40}] [expr {$y - 120}]
+text "outa and outb each have their own pair and the pair currents are summed, so the balance sits at the mean at any differential swing" \
+    [expr {$x - 40}] [expr {$y - 90}]
+set row 0
+foreach {pair free tailed freedrain taileddrain} {
+    HA outa vmid highx highy
+    HB outb vmid highx highy
+    LA vmid outa lowx lowy
+    LB vmid outb lowx lowy
+} {
+    set top [expr {$y + $row * 300}]
+    set note [expr {$row == 0 ? "40 um2 on vbn body lifts the sources above 0.1 V at ss_cold" : ""}]
+    device nfet MW${pair}F $x $top 40 1 $freedrain $free w${pair}_free vbn $note 4
+    device nfet MW${pair}T [expr {$x + 400}] $top 40 1 $taileddrain $tailed w${pair}_tail vbn "" 4
+    resistor RW$pair [expr {$x + 800}] $top 770 w${pair}_free w${pair}_tail vss \
+        [expr {$row == 0 ? "about 4.4 Mohm, the offset is n I R with the body on vbn" : "as RWHA"}]
+    stack w$pair [expr {$x + 1200}] $top 2 w${pair}_tail [expr {$row == 0 ? "2 in series, about 6.6 nA" : ""}]
+    incr row
 }
-device pfet MPQD $left $top $diode 8 pbias pbias vdd vdd \
-    "$diode units, so each unit on pbias gives 1/$diode" $diode
+set top [expr {$y + $row * 300}]
+device pfet MWHD $x $top 16 2 highy highy vdd vdd "mirror, 32 um2 for matching" 2
+device pfet MWHO [expr {$x + 400}] $top 16 2 highx highy vdd vdd "" 2
+device pfet MWLD [expr {$x + 800}] $top 16 2 lowy lowy vdd vdd "" 2
+device pfet MWLO [expr {$x + 1200}] $top 16 2 lowx lowy vdd vdd "" 2
+set top [expr {$top + 300}]
+device pfet MWHS $x $top 4 1 cmhigh highx vdd vdd "second stage, off while the common mode is inside"
+stack whs [expr {$x + 400}] $top 4 cmhigh "4 in series, conducts only while the common mode is out"
+set top [expr {$top + 200}]
+device pfet MWLS $x $top 4 1 cmlow lowx vdd vdd ""
+stack wls [expr {$x + 400}] $top 4 cmlow ""
+
+# differential overload
+set x 0
+set y 5400
+title "differential overload" $x $y
+text "each pair balances where its weak side is n UT ln 10 above the strong side, about 75 mV at tt, so the summed pairs fire at about 150 mV of differential output" \
+    [expr {$x - 40}] [expr {$y - 120}]
+set row 0
+foreach {pair weak strong weakdrain strongdrain} {
+    PA outa vmid posx posy
+    PB vmid outb posx posy
+    NA outb vmid negx negy
+    NB vmid outa negx negy
+} {
+    set top [expr {$y + $row * 300}]
+    device nfet MD${pair}W $x $top 4 1 $weakdrain $weak d${pair}_tail vbn \
+        [expr {$row == 0 ? "one tenth of the strong side" : ""}]
+    device nfet MD${pair}S [expr {$x + 400}] $top 40 1 $strongdrain $strong d${pair}_tail vbn "" 4
+    stack d$pair [expr {$x + 800}] $top 8 d${pair}_tail [expr {$row == 0 ? "8 in series, about 1.7 nA" : ""}]
+    incr row
+}
+set top [expr {$y + $row * 300}]
+device pfet MDPD $x $top 4 2 posy posy vdd vdd "mirror"
+device pfet MDPO [expr {$x + 400}] $top 4 2 posx posy vdd vdd ""
+device pfet MDND [expr {$x + 800}] $top 4 2 negy negy vdd vdd ""
+device pfet MDNO [expr {$x + 1200}] $top 4 2 negx negy vdd vdd ""
+set top [expr {$top + 300}]
+device pfet MDPS $x $top 4 1 diffpos posx vdd vdd "second stage"
+stack dps [expr {$x + 400}] $top 4 diffpos ""
+set top [expr {$top + 200}]
+device pfet MDNS $x $top 4 1 diffneg negx vdd vdd ""
+stack dns [expr {$x + 400}] $top 4 diffneg ""
+
+# rail detectors
+set x 0
+set y 7400
+title "rails" $x $y
+text "five equal diodes, each body on its own source in a p-well of its own, tap1 at vdd/5 and tap4 at 4 vdd/5" \
+    [expr {$x - 40}] [expr {$y - 120}]
+set taps {vdd tap4 tap3 tap2 tap1 vss}
+for {set i 0} {$i < 5} {incr i} {
+    set drain [lindex $taps $i]
+    set source [lindex $taps [expr {$i + 1}]]
+    device nfet MTAP[expr {$i + 1}] [expr {$x + $i * 400}] $y 4 1 $drain $drain $source $source \
+        [expr {$i == 0 ? "gate loads only, tens of pA at ss_cold" : ""}]
+}
+set top [expr {$y + 300}]
+device nfet MRHA $x $top 4 1 railhx outa railh_tail vss "an output above tap4 takes the tail"
+device nfet MRHB [expr {$x + 400}] $top 4 1 railhx outb railh_tail vss ""
+device nfet MRHR [expr {$x + 800}] $top 4 1 railhy tap4 railh_tail vss ""
+stack rht [expr {$x + 1200}] $top 8 railh_tail "8 in series"
+set top [expr {$top + 200}]
+device pfet MRHD $x $top 4 2 railhy railhy vdd vdd "mirror"
+device pfet MRHO [expr {$x + 400}] $top 4 2 railhx railhy vdd vdd ""
+device pfet MRHS [expr {$x + 800}] $top 4 1 railhigh railhx vdd vdd "second stage"
+stack rhs [expr {$x + 1200}] $top 4 railhigh ""
+set top [expr {$top + 300}]
+stack rlb [expr {$x + 1200}] $top 8 pbias "8 in series, biases the pmos tails"
+device pfet MRLB $x $top 4 1 pbias pbias vdd vdd "diode"
+set top [expr {$top + 200}]
+device pfet MRLT $x $top 4 1 raill_tail pbias vdd vdd "tail, as MRLB"
+device pfet MRLIA [expr {$x + 400}] $top 8 1 raillx outa raill_tail vdd "an output below tap1 takes the tail"
+device pfet MRLIB [expr {$x + 800}] $top 8 1 raillx outb raill_tail vdd ""
+device pfet MRLIR [expr {$x + 1200}] $top 8 1 railly tap1 raill_tail vdd ""
+set top [expr {$top + 200}]
+device nfet MRLD $x $top 2 2 railly railly vss vss "mirror"
+device nfet MRLO [expr {$x + 400}] $top 2 2 raillx railly vss vss ""
+device nfet MRLS [expr {$x + 800}] $top 2 1 raillow_n raillx vss vss "second stage"
+device pfet MRLL [expr {$x + 1200}] $top 4 1 raillow_n pbias vdd vdd ""
+
+# trigger logic
+set x 3000
+set y 3200
+title "trigger and lockout" $x $y
+text "every hold locks the common-mode trigger out, and only a common mode inside the window with no hold arms it again" \
+    [expr {$x - 40}] [expr {$y - 120}]
+nor2 CMIN $x $y cmhigh cmlow inside
+inverter CMOUT [expr {$x + 600}] $y inside outside
+nand2 REARM $x [expr {$y + 500}] inside done rearm_n
+nand2 ARM $x [expr {$y + 900}] rearm_n armed_n armed
+nand2 DISARM $x [expr {$y + 1300}] done armed armed_n
+nand2 CMTRIG $x [expr {$y + 1700}] outside armed common_n
+nor2 DIFF $x [expr {$y + 2100}] diffpos diffneg diff_n
+inverter RAILL [expr {$x + 600}] [expr {$y + 2100}] raillow_n raillow
+nor2 RAIL $x [expr {$y + 2500}] railhigh raillow rail_n
+nand3 TRIG $x [expr {$y + 2900}] common_n diff_n rail_n trigger
 
 # filter
-set left [expr {$left + 1800}]
-lassign [dict get $sizes count_cap] width length
-text "filter" [expr {$left - 40}] [expr {$top - 160}] 0.3
-capacitor CW $left $top $width $length count vss \
-    "about 1.1 pF, rises to the MPC trip in about 1.7 ms at tt"
-device pfet MPW [expr {$left + 400}] $top 1 8 countsource pbias vdd vdd \
-    "one unit of MPQD, about 0.2 nA"
-device pfet MPCH [expr {$left + 400}] [expr {$top + 200}] 1 1 countin cmhigh_n countsource vdd \
-    "switch, MPW sets the current"
-device pfet MPCL [expr {$left + 800}] [expr {$top + 200}] 1 1 countin cmlow_n countsource vdd "as MPCH"
-device pfet MPCE [expr {$left + 400}] [expr {$top + 400}] 1 1 count rst countin vdd "as MPCH"
-device nfet MNRE [expr {$left + 1200}] $top 1 1 count rst resetstack vss \
-    "switch, the stack sets the current"
-device nfet MNRH [expr {$left + 1600}] $top 1 1 count cmhigh_n resetmid vss "as MNRE"
-device nfet MNRL [expr {$left + 1600}] [expr {$top + 200}] 1 1 resetmid cmlow_n resetstack vss "as MNRE"
-
-# reset stack
-set stack [dict get $sizes reset_stack]
-for {set i 0} {$i < $stack} {incr i} {
-    set x [expr {$left + 1200 + $i * 400}]
-    set y [expr {$top + 600}]
-    set drain [expr {$i == 0 ? "resetstack" : "rtap$i"}]
-    set source [expr {$i == $stack - 1 ? "vss" : "rtap[expr {$i + 1}]"}]
-    if {$i == 0} {
-        set why "$stack in series, about 3 nA: count falls back to the trip after CR is full"
-    } else {
-        set why "as MR1"
-    }
-    device nfet MR[expr {$i + 1}] $x $y 0.42 20 $drain vbn $source vss $why
-}
-
-# re-fire
-set left [expr {$left + 3000}]
-lassign [dict get $sizes supply] supply_width supply_length
-lassign [dict get $sizes fill] fill_width fill_length
-text "re-fire" [expr {$left - 40}] [expr {$top - 160}] 0.3
-device pfet MPC $left $top 2 8 fire_n count vdd vdd "as MP1, same trip"
-device nfet MNC $left [expr {$top + 200}] 1 8 fire_n count vss vss "as MN1"
-device pfet MPD [expr {$left + 400}] $top $supply_width $supply_length charge fire_n vdd vdd \
-    "supplies MPF and the latch, L=1 keeps its leak small at ff_hot"
-device nfet MND [expr {$left + 400}] [expr {$top + 200}] 0.42 1 charge fire_n vss vss "minimum size"
-device pfet MPF [expr {$left + 800}] $top $fill_width $fill_length ramp fire_n charge vdd \
-    "fills CR in a few hundred us at ss_cold, L=4 keeps the leak from ramp small at ff_hot"
-device pfet MPL1 [expr {$left + 1200}] $top 0.42 1 latchmid fire_n charge vdd \
-    "minimum size, positive feedback snaps count to vdd once fire_n falls"
-device pfet MPL2 [expr {$left + 1200}] [expr {$top + 200}] 0.42 1 count rst latchmid vdd \
-    "minimum size, frees the latch while rst is high"
-device nfet MNS1 [expr {$left + 1600}] $top 0.42 1 count fire_n snapmid vss \
-    "minimum size, snaps count to vss as fire ends, so MPF is off before charge falls"
-device nfet MNS2 [expr {$left + 1600}] [expr {$top + 200}] 0.42 1 snapmid rst vss vss \
-    "minimum size, only while rst is high"
+set x 3000
+set y 7400
+title "filter" $x $y
+capacitor CF $x $y 52 52 count vss "about 5.4 pF, emptied by 16 units in about 2 ms"
+device nfet MFON [expr {$x + 400}] $y 0.42 1 count trigger filter vss "switch"
+stack filter [expr {$x + 800}] $y 16 filter "16 in series, as the timer"
+device pfet MFRES [expr {$x + 400}] [expr {$y + 200}] 0.42 8 count trigger vdd vdd \
+    "refills count when the trigger goes away, slow so that the fill always wins"
+device pfet MFHOLD [expr {$x + 800}] [expr {$y + 200}] 0.42 8 count done vdd vdd \
+    "refills count during a hold, which ends the fire some 10 to 500 us after it began"
+inverter FIRE $x [expr {$y + 400}] count fire
+inverter FIREN [expr {$x + 400}] [expr {$y + 400}] fire fire_n
+device nfet MFSNAP [expr {$x + 800}] [expr {$y + 400}] 0.42 1 count fire fsnap vss \
+    "snaps count to vss once it trips"
+device nfet MFSNAPD [expr {$x + 800}] [expr {$y + 540}] 0.42 1 fsnap done vss vss \
+    "only until the hold begins"
 
 set channel [open [file join $folder reset.sch] w]
 fconfigure $channel -translation lf -encoding utf-8
