@@ -50,7 +50,7 @@ vzero zero 0 0
 xcga ga zero sky130_fd_pr__cap_mim_m3_1 W=110 L=110 MF=1
 xcgb gb zero sky130_fd_pr__cap_mim_m3_1 W=110 L=110 MF=1
 
-.save v(vdd) v(rst) v(ga) v(outa) v(cm) v(dm) i(vsense) v(xdut.cmhigh) v(xdut.cmlow)
+.save v(vdd) v(rst) v(ga) v(outa) v(cm) v(dm) i(vsense) v(xdut.cmhigh) v(xdut.cmlow) v(xdut.armed) v(xdut.count)
 
 .control
 set num_threads=1
@@ -64,8 +64,9 @@ echo "rst_op_mv = $&rst_op_mv"
 echo "armed_op_v = $&armed_op_v"
 echo "count_op_v = $&count_op_v"
 
-* every figure below is from the transient at gmin 1e-18
-option gmin=1e-18
+* every figure below is from the transient at gmin 1e-18; gear rather than trapezoidal integration, under
+* which one step at a hold's start once landed on a false solution of the poly resistor model at 4 kV
+option gmin=1e-18 method=gear
 tran 10u 117m 0 10u
 
 * power-on hold
@@ -123,8 +124,9 @@ echo "window_low_diff_mv = $&window_low_diff_mv"
 echo "window_shift_diff_mv = $&window_shift_diff_mv"
 
 * every rising and falling edge of rst after the power-on hold, from a uniform record
+set half_v = "$&half"
 linearize v(rst)
-let high = v(rst) gt half
+let high = v(rst) gt $half_v
 let points = length(high)
 let rises = vector(20)*0 - 1
 let falls = vector(20)*0 - 1
