@@ -14,9 +14,6 @@ xchannel inp inn outp outn iref vmid vdd 0 channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* the reset block holds latches, so start its operating point from the state it settles in after power-up
-.nodeset v(xchannel.rst)=0 v(xchannel.xreset.ramp)=0 v(xchannel.xreset.done)={vdd}
-+ v(xchannel.xreset.count)=0 v(xchannel.xreset.fire_n)={vdd}
 
 .control
 op

@@ -26,7 +26,9 @@ let other = 1.2 - @vdd[pwl][7]
 foreach start $&other 0.6
   alterparam start = $start
   reset
-  option gmin=1e-18
+  * gear integration: under trapezoidal integration one step at a reset hold once landed on a false
+  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV
+  option gmin=1e-18 method=gear
   tran 50u 150m 0 50u
   let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
   meas tran vocm_error_mv find error at=130m

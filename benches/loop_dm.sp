@@ -19,8 +19,6 @@ xreset vbn outn outp vmid rst vdd 0 reset
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* the reset block holds latches, so start its operating point from the state it settles in after power-up
-.nodeset v(rst)=0 v(xreset.ramp)=0 v(xreset.done)={vdd} v(xreset.count)=0 v(xreset.fire_n)={vdd}
 
 vza gya gxa dc 0 ac 1
 vzb gyb gxb dc 0 ac 1 180

@@ -20,7 +20,9 @@ set wr_singlescale
 set wr_vecnames
 
 * the gates recover through the reset switches and leakage only, so gmin must not stand in for it
-option gmin=1e-18
+* gear integration: under trapezoidal integration one step at a reset hold once landed on a false
+* solution of the poly resistor model, whose resistance turns negative beyond about 1 kV
+option gmin=1e-18 method=gear
 tran 20u 90m 0 20u
 let outp = v(outp)
 let outn = v(outn)

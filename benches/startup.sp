@@ -24,7 +24,9 @@ echo "run vocm_error_mv" > worst.txt
 foreach electrodes $&level 0
   alter vp dc = $electrodes
   alter vn dc = $electrodes
-  option gmin=1e-18
+  * gear integration: under trapezoidal integration one step at a reset hold once landed on a false
+  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV
+  option gmin=1e-18 method=gear
   tran 10u 10m 0 10u
   let vocm = (v(outp) + v(outn))/2
   let error = 1000*(vocm - v(vdd)/2)

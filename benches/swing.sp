@@ -24,7 +24,9 @@ alterparam step = $&step
 reset
 
 * the gates hold their charge through leakage only, so gmin must not stand in for it
-option gmin=1e-18
+* gear integration: under trapezoidal integration one step at a reset hold once landed on a false
+* solution of the poly resistor model, whose resistance turns negative beyond about 1 kV
+option gmin=1e-18 method=gear
 tran 20u 45m 0 20u
 let difference = 1000*(v(outp) - v(outn))
 let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)

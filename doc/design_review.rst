@@ -105,7 +105,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - 19
      - The re-fire window of 34 to 52 mV lay outside the 30 mV limit, and a supply move from 0.60 to 0.65 V at ff_hot left the common mode 31.6 mV away.
      - medium
-     - A window of 20 to 25 mV, set by a current from vbn through a poly resistor.
+     - A window of 20 to 25 mV, set by a current from vbn through a poly resistor together with a W ratio, whose temperature coefficients cancel, and read by a second stage that trips where the mirror is balanced.
      - supply_drift row, whose bench starts at both 0.60 V and the other end of the range; re-fire window edges printed by ``benches/blocks/reset.sp``
    * - 20
      - At ff, 0.55 V, 70 C the n-well sat 4 mV under vdd with -20 dB of common-mode loop gain at DC, and at sf, 0.65 V, 70 C the DC loop gain was 4 dB.

@@ -58,4 +58,34 @@ While the re-fire was built, a filter whose capacitor and current had been scale
 Reset latches at the operating point
 ------------------------------------
 
-After the re-fire was added, the ac bench at ff_hot read 15.9 dB and one cmrr sample at tt read 18.5 dB. Their operating points had put the reset block's timer and latches at a midway state with rst at 0.37 V, so the reset switches were partly on. The timer's capacitors are open at the operating point, and its latches have more than the one state that a power-up reaches. The ac, noise, cmrr and loop benches now give the reset block's nodes a nodeset at that settled state (rst, ramp and count low, done and fire_n high), which the startup run shows the block reaches from power-up.
+After the re-fire was added, the ac bench at ff_hot read 15.9 dB and one cmrr sample at tt read 18.5 dB. Their operating points had put the reset block's timer and latches at a midway state with rst at 0.37 V, so the reset switches were partly on. The timer's capacitors are open at the operating point, and its latches have more than the one state that a power-up reaches. The ac, noise, cmrr and loop benches first gave the reset block's nodes a nodeset at that settled state. The block was then rebuilt so that it has one DC solution and needs no nodeset: the latch that remembered a re-fire became the capacitor ``armed``, which a stack of units always empties and only a common mode inside the window with no hold fills again, and the timer's and filter's trips became comparators against vmid. A first set-reset latch of NAND gates in its place still had three DC solutions and flipped on numerical noise in the transient. The benches now carry no nodeset, and each operating-point bench prints rst (rows rst_ac, rst_noise, rst_cmrr, rst_loop_dm, rst_loop_cm).
+
+Reset detectors tripped at a fixed voltage
+------------------------------------------
+
+The window and overload detectors first ended in a logic inverter on the mirror output, which trips near vdd/2 whatever the mirror's diode voltage is. At ff_hot the mirror diode sat only 66 mV below vdd, under 3 UT, so at the trip the two mirror devices had drain voltages 170 mV apart and passed currents 1.2 times apart. The window then opened at 31.3 mV at ff_hot against 20.8 mV at ss_cold, and a 200 mV differential output did not fire at ff_hot. A PMOS second stage on a unit stack had been tried before the inverter, and leaked past its stack at ff_hot because its sink was far smaller than the mirror current. The second stage is now a PMOS of the mirror's size against a sink that carries the mirror diode's current at balance, so it trips where the output meets the diode voltage. The window then read 17.2 mV at ff_hot, 22.9 mV at tt and 28.7 mV at ss_cold in a DC sweep of the block.
+
+Re-fire window spread by the poly resistor
+------------------------------------------
+
+A window set only by a current from vbn through res_xhigh_po_0p35 follows the resistor, which ngspice gives 6.53 Mohm at 0 C, 5.68 Mohm at 27 C and 4.83 Mohm at 70 C for L = 770 (a DC run of the resistor alone), so the window spread 1.67 times between ss_cold and ff_hot. About two thirds of the offset now come from a W ratio of 1.6 between the two sides of each pair, which grows with temperature as UT does, and one third from the resistor, which falls with it. ``benches/blocks/reset.sp`` reads the window at 22.7 to 23.3 mV at ss_cold (``signoff sim sweeps/design.toml reset --corner ss_cold``).
+
+Lockout lost at fs
+------------------
+
+At fs, 0 C, 0.55 V the NAND that gates the common-mode trigger with ``armed`` trips near 0.4 V, not vdd/2. With ``armed`` emptied by 32 units in series, half the filter's current, it reached that trip point before the filter fired, so a common mode outside the window never fired at that crossing. ``armed`` is now emptied by 64 units, a quarter of the filter's current.
+
+False solution of the poly resistor model
+-----------------------------------------
+
+In the reset block bench at ss_cold one step at the start of a hold jumped a window pair's source node from 0.12 V to 4.2 kV, where the kit's res_xhigh_po model, whose resistance has a negative voltage coefficient, turns negative. The block then sat in a false state drawing 6 uA for the rest of the run. With gear integration instead of trapezoidal the same run steps through the hold. The reset bench and the channel benches that run at gmin 1e-18 through a reset hold (startup, drift, recovery and swing) use gear integration.
+
+DDA rebuilt for the difference-difference sense
+-----------------------------------------------
+
+The DDA of the first channel lost its operating point once vbn came from the weak-inversion units, and its single tail could not stay as the sense changed to two tailed pairs. A sink on vpw, as the first DDA had, could not keep its devices at 4 UT at ss_cold, and a PMOS load over a PMOS driver left no headroom at 0.55 V. The driver was then an NMOS on vnw, but with its pull-up set by the well divider its current followed the divider; it now has a 200 nA pull-up of its own, sixteen times the bias unit. With vpw taken at half of vnw, vnw sat at 0.532 V at ff_hot, short of the 0.584 V the trip point needs, and the split is now at three quarters. A 10 pF Miller capacitor left about 20 degrees of common-mode margin, and 56 pF with a 0.4 Mohm zero resistor now set the dominant pole (pm_common_mode row).
+
+Gate-path measure
+-----------------
+
+The pseudo-resistor of pfet_01v8 was capped at ff_hot by the sidewall junction of its 1.8 V p+ diffusion, and is now a thick-oxide pfet_g5v0d10v5, whose sidewall leaks about 200 times less. At a shorter length its off channel leaked more than the junction, so it has the longest binned length, L = 20. In the gate-path bench, an operating point that failed to converge went on silently as ngspice's transient operating point and printed figures; the bench now stops instead. The gate current read from a source's branch was only good to about 1e-18 A, so it is read across 1e12 ohm sense resistors with 5 mV steps either side of the operating point.
