@@ -27,15 +27,16 @@ foreach start $&other 0.6
   alterparam start = $start
   reset
   * gear integration: under trapezoidal integration one step at a reset hold once landed on a false
-  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV
-  option gmin=1e-18 method=gear
+  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV; the KLU solver,
+  * where the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V
+  option gmin=1e-18 method=gear klu noopiter
   tran 50u 150m 0 50u
   let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
   meas tran vocm_error_mv find error at=130m
   echo "$start $&vocm_error_mv" >> worst.txt
   let rst = v(xchannel.rst)
   let supply = v(vdd)
-  wrdata rst_$start.txt rst supply
+  wrdata rst_{$start}.txt rst supply
 end
 meas tran vpw_v find v(xchannel.xcore.vpw) at=130m
 .endc

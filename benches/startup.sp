@@ -25,8 +25,9 @@ foreach electrodes $&level 0
   alter vp dc = $electrodes
   alter vn dc = $electrodes
   * gear integration: under trapezoidal integration one step at a reset hold once landed on a false
-  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV
-  option gmin=1e-18 method=gear
+  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV; the KLU solver,
+  * where the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V
+  option gmin=1e-18 method=gear klu noopiter
   tran 10u 10m 0 10u
   let vocm = (v(outp) + v(outn))/2
   let error = 1000*(vocm - v(vdd)/2)
@@ -34,12 +35,13 @@ foreach electrodes $&level 0
   echo "$electrodes $&error_at_end" >> worst.txt
   let rst = v(xchannel.rst)
   let supply = v(vdd)
-  wrdata rst_$electrodes.txt rst supply
+  wrdata rst_{$electrodes}.txt rst supply
 end
 
 * reset timer, reference and wells of the last run, electrodes at 0 V
 let threshold = v(vdd)/2
-meas tran rst_fall when rst=threshold fall=1
+* from 0.2 ms, after the ramp, since at its start rst sits a hair above half a supply still near zero
+meas tran rst_fall when rst=threshold fall=1 from=0.2m
 let t_release_ms = 1000*rst_fall - 0.1
 echo "t_release_ms = $&t_release_ms"
 meas tran rst_hold_v max rst from=0.2m to=1m

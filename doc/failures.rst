@@ -89,3 +89,18 @@ Gate-path measure
 -----------------
 
 The pseudo-resistor of pfet_01v8 was capped at ff_hot by the sidewall junction of its 1.8 V p+ diffusion, and is now a thick-oxide pfet_g5v0d10v5, whose sidewall leaks about 200 times less. At a shorter length its off channel leaked more than the junction, so it has the longest binned length, L = 20. In the gate-path bench, an operating point that failed to converge went on silently as ngspice's transient operating point and printed figures; the bench now stops instead. The gate current read from a source's branch was only good to about 1e-18 A, so it is read across 1e12 ohm sense resistors with 5 mV steps either side of the operating point.
+
+Re-fire records never written
+-----------------------------
+
+The startup and drift benches named their reset records ``rst_$electrodes.txt`` and ``rst_$start.txt``. ngspice reads the dot as part of the variable's name, so both runs of each bench stopped with "electrodes.txt: no such variable" and the startup and startup_refires rows gave no value at ss_cold. The names are now written ``rst_{$electrodes}.txt`` and ``rst_{$start}.txt``.
+
+Swing bench sized its step at zero supply
+-----------------------------------------
+
+The swing bench sizes its electrode step from the 40 Hz gain of an ac run, but its supply had no DC value, so that run saw 0 V and a gain near zero. The step then drove the outputs 600 mV apart, the fast restore fired, and the common mode was read at 24 mV of differential output at tt and 8.7 mV at ss_cold instead of 134 mV. The supply now has its DC value, the bench prints the gain it used, and it gives its figure only when the differential output is within 20% of 134 mV (130.9 to 134.4 mV over tt, ss_cold and ff_hot, ``signoff sim signoff/julvane.toml swing --corner NAME --samples 0``).
+
+Re-fire count during the ramp
+-----------------------------
+
+At ff_hot, rst lagged half the supply for a moment during the 100 us power-up ramp and then rose again, and the re-fire measure took that dip for the release and the rest of the power-up hold for a re-fire. At tt a value of 4e-71 V at 0 V of supply did the same. The measure now leaves out the samples before the supply first reaches 90% of its last value, with a unit test for each case.

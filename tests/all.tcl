@@ -259,6 +259,16 @@ test refires-threshold {a 0.4 V pulse is high on a 0.6 V supply and low on 1.0 V
     list [measure::refires {*}[rst_record {10e-3} 0.4 0.6]] [measure::refires {*}[rst_record {10e-3} 0.4 1.0]]
 } -result {1 0}
 
+test refires-ramp-start {a line a hair above half a supply still at zero is no release, so the hold that follows is not counted} -body {
+    measure::refires {0 1e-7 2e-7 1e-4 1e-3 2e-3 3e-3 4e-3} \
+        {4e-71 1.6e-4 3.3e-4 1.17 1.17 0 0 0} {0 6e-4 1.2e-3 0.6 0.6 0.6 0.6 0.6}
+} -result 0
+
+test refires-ramp-dip {a dip under half the supply during the ramp is no release} -body {
+    measure::refires {0 2e-5 5e-5 6e-5 1e-4 1e-3 2e-3 3e-3} \
+        {0 0.1 0.16 0.35 0.65 1.2 0 0} {0 0.11 0.37 0.37 0.65 0.65 0.65 0.65}
+} -result 0
+
 test refires-never-released {a line that never falls fails} -body {
     measure::refires {0 1e-3 2e-3} {0.6 0.6 0.6} {0.6 0.6 0.6}
 } -returnCodes error -match glob -result {*never falls*}

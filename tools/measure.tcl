@@ -189,12 +189,21 @@ proc measure::worst {values} {
     return $worst
 }
 
-# rises of a line through half the supply after it was first released
+# rises of a line through half the supply after it was first released; samples before the supply
+# first reaches 90% of its last value are left out, since during the power-up ramp the line may
+# lag half the supply and that is no release
 proc measure::refires {times values supplies {from 0}} {
+    if {![llength $supplies]} {
+        error "empty record"
+    }
+    set settled [expr {0.9*[lindex $supplies end]}]
+    set ramped 0
     set released 0
     set count 0
     set last_high {}
     foreach time $times value $values supply $supplies {
+        if {!$ramped && $supply < $settled} continue
+        set ramped 1
         set high [expr {$value > 0.5*$supply}]
         if {$last_high ne ""} {
             if {$last_high && !$high} {

@@ -65,8 +65,9 @@ echo "armed_op_v = $&armed_op_v"
 echo "count_op_v = $&count_op_v"
 
 * every figure below is from the transient at gmin 1e-18; gear rather than trapezoidal integration, under
-* which one step at a hold's start once landed on a false solution of the poly resistor model at 4 kV
-option gmin=1e-18 method=gear
+* which one step at a hold's start once landed on a false solution of the poly resistor model at 4 kV, and the KLU
+* solver, where the default one took 25 times longer at tt
+option gmin=1e-18 method=gear klu
 tran 10u 117m 0 10u
 
 * power-on hold
