@@ -42,8 +42,9 @@ reset-schematic:
 skew-table: netlists
 	tclsh tools/skew_table.tcl > doc/skew_table.rst
 
+# the record is written even where a crossing misses a row, since listing those is its purpose
 crossings: netlists
-	$(CROSSING_RUN)
+	-$(CROSSING_RUN)
 	tclsh tools/crossings.tcl sweeps/crossings.toml build/crossings/spec/values.csv "$(CROSSING_RUN)" > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 

@@ -16,6 +16,9 @@ cloadn outn 0 2p
 
 
 .control
+* the first plain Newton step from the zero guess once overflowed the poly resistor model of one
+* mismatch sample, so the operating point starts from gmin stepping
+option noopiter
 op
 let rst_op_mv = 1000*abs(v(xchannel.rst))
 echo "rst_op_mv = $&rst_op_mv"

@@ -63,12 +63,12 @@ After the re-fire was added, the ac bench at ff_hot read 15.9 dB and one cmrr sa
 Reset detectors tripped at a fixed voltage
 ------------------------------------------
 
-The window and overload detectors first ended in a logic inverter on the mirror output, which trips near vdd/2 whatever the mirror's diode voltage is. At ff_hot the mirror diode sat only 66 mV below vdd, under 3 UT, so at the trip the two mirror devices had drain voltages 170 mV apart and passed currents 1.2 times apart. The window then opened at 31.3 mV at ff_hot against 20.8 mV at ss_cold, and a 200 mV differential output did not fire at ff_hot. A PMOS second stage on a unit stack had been tried before the inverter, and leaked past its stack at ff_hot because its sink was far smaller than the mirror current. The second stage is now a PMOS of the mirror's size against a sink that carries the mirror diode's current at balance, so it trips where the output meets the diode voltage. The window then read 17.2 mV at ff_hot, 22.9 mV at tt and 28.7 mV at ss_cold in a DC sweep of the block.
+The window and overload detectors first ended in a logic inverter on the mirror output, which trips near vdd/2 whatever the mirror's diode voltage is. At ff_hot the mirror diode sat only 66 mV below vdd, under 3 UT, so at the trip the two mirror devices had drain voltages 170 mV apart and passed currents 1.2 times apart. The window then opened at 31.3 mV at ff_hot against 20.8 mV at ss_cold, and a 200 mV differential output did not fire at ff_hot. A PMOS second stage on a unit stack had been tried before the inverter, and leaked past its stack at ff_hot because its sink was far smaller than the mirror current. The second stage is now a PMOS of the mirror's size against a sink that carries the mirror diode's current at balance, so it trips where the output meets the diode voltage. The window then read 17.2 mV at ff_hot, 22.9 mV at tt and 28.7 mV at ss_cold in a DC sweep of the block, a run not kept in the project.
 
 Re-fire window spread by the poly resistor
 ------------------------------------------
 
-A window set only by a current from vbn through res_xhigh_po_0p35 follows the resistor, which ngspice gives 6.53 Mohm at 0 C, 5.68 Mohm at 27 C and 4.83 Mohm at 70 C for L = 770 (a DC run of the resistor alone), so the window spread 1.67 times between ss_cold and ff_hot. About two thirds of the offset now come from a W ratio of 1.6 between the two sides of each pair, which grows with temperature as UT does, and one third from the resistor, which falls with it. ``benches/blocks/reset.sp`` reads the window at 22.7 to 23.3 mV at ss_cold (``signoff sim sweeps/design.toml reset --corner ss_cold``).
+A window set only by a current from vbn through res_xhigh_po_0p35 follows the resistor, which ngspice gives 6.53 Mohm at 0 C, 5.68 Mohm at 27 C and 4.83 Mohm at 70 C for L = 770 (a DC run of the resistor alone, not kept in the project), so the window spread 1.67 times between ss_cold and ff_hot. About two thirds of the offset now come from a W ratio of 1.6 between the two sides of each pair, which grows with temperature as UT does, and one third from the resistor, which falls with it. ``benches/blocks/reset.sp`` reads the window at 22.7 to 23.3 mV at ss_cold (``signoff sim sweeps/design.toml reset --corner ss_cold``).
 
 Lockout lost at fs
 ------------------

@@ -8,7 +8,7 @@ Moving both wells up by 0.1 V lowers the trip point by about 25 mV at tt (a leve
 Well range
 ----------
 
-The DDA holds the n-well about 0.24 V above the p-well, so the two move together along a diagonal of each table. The trip point reaches vdd/2 at the well voltages below, read from the ac bench of the channel at each locked corner (``signoff sim signoff/julvane.toml ac --corner NAME``).
+The DDA holds vpw at three quarters of vnw, so the two move together across each table. The trip point reaches vdd/2 at the well voltages below, read from the ac bench of the channel at each locked corner (``signoff sim signoff/julvane.toml ac --corner NAME``).
 
 .. list-table::
    :header-rows: 1
@@ -18,21 +18,21 @@ The DDA holds the n-well about 0.24 V above the p-well, so the two move together
      - vnw (V)
      - Junction share of the OTA current (%)
    * - ss_cold
-     - 0.050
-     - 0.295
-     - 0.0003
+     - 0.135
+     - 0.180
+     - 0.018
    * - tt
-     - 0.192
-     - 0.432
-     - 0.0015
+     - 0.233
+     - 0.311
+     - 0.006
    * - ff_hot
-     - 0.349
-     - 0.584
-     - 0.32
+     - 0.310
+     - 0.511
+     - 0.16
 
-The p-well therefore spans 0.05 to 0.35 V and the n-well 0.29 to 0.58 V over the locked corners. At ff_hot the p-well junction passes about 0.15 uA, which is 0.3% of the OTA current and within what the DDA sources.
+The figures are from the ac bench of one ``signoff run signoff/julvane.toml`` with the resized OTA and the DDA with the difference-difference sense, which holds vpw at three quarters of vnw. The p-well therefore spans 0.13 to 0.31 V and the n-well 0.18 to 0.51 V over the locked corners, and at ff_hot both junctions together pass 0.16% of the OTA current.
 
 Crossings
 ---------
 
-The crossings lie outside that range. At sf the trip point is 56 to 81 mV below vdd/2 with the wells at their tt bias, and 25 mV below it at 0 C even with the n-well 0.4 V below vdd. At fs it is 70 to 94 mV above vdd/2, and still 17 mV (0 C) and 43 mV (70 C) above it with the p-well at 0.4 V. Reaching those points would take a p-well near 0.5 V, where the junction passes several microamps at 70 C. The wells cannot correct the kit's sf and fs skew, as the design review expected, and these crossings stay listed in ``signoff/pending`` until the crossings are run on the whole channel.
+The crossings lie outside that range. At sf the trip point is 56 to 81 mV below vdd/2 with the wells at their tt bias, and 25 mV below it at 0 C even with the n-well 0.4 V below vdd. At fs it is 70 to 94 mV above vdd/2, and still 17 mV (0 C) and 43 mV (70 C) above it with the p-well at 0.4 V. Reaching those points would take a p-well near 0.5 V, where the junction passes several microamps at 70 C. The wells cannot correct the kit's sf and fs skew, as the design review expected. The whole channel's runs at each crossing are in ``doc/crossings.rst``, and what they leave open is listed in ``signoff/pending`` under the crossings key.

@@ -1,6 +1,6 @@
 # Julvane
 
-Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 19 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level. The same timer fires again when the output common mode stays away from vmid for about 2 ms, which recentres the gates after the supply has moved.
+Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 20 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level. The same timer fires again when the output common mode stays more than 20 to 25 mV from vmid for about 2 ms, which recentres the gates after the supply has moved, and when the differential output stays beyond about 150 mV or an output within about 100 mV of a rail, which restores the channel after an overload. After a re-fire that leaves the common mode outside, the common-mode trigger is locked out until the common mode has been inside once.
 
 ```
         electrode                        channel
@@ -17,26 +17,36 @@ Julvane is one ECG front-end channel for a wearable patch that runs straight fro
 
 ## Results
 
-Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from one `signoff run signoff/julvane.toml` on the schematic netlists that `make netlists` writes from the xschem leaves (no layout is extracted yet). The cmrr row is the worst of 30 fixed-seed mismatch samples at tt.
+Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from one `signoff run signoff/julvane.toml` on the schematic netlists that `make netlists` writes from the xschem leaves (no layout is extracted yet), except the cmrr rows, which come from `signoff sim signoff/julvane.toml cmrr --corner tt` after its operating point was changed to start from gmin stepping. Mismatch rows are the worst of 30 fixed-seed samples.
 
 | Row | Limit | Result | Bench | Corner |
 |---|---|---|---|---|
-| Input-referred noise, 1 to 200 Hz | at most 5 uVrms | 1.91 uVrms | noise | ss_cold |
-| Input-referred noise at tt (stretch) | at most 3 uVrms | 1.53 uVrms | noise | tt |
-| Midband gain at 40 Hz | 18 to 21 dB | 19.05 to 19.17 dB | ac | tt, ss_cold |
-| CMRR at 50 Hz | at least 45 dB | 67.3 dB | cmrr | tt, sample 22 |
-| Differential phase margin | at least 60 deg | 101.5 deg | loop_dm | ff_hot |
-| Common-mode phase margin | at least 45 deg | 81.2 deg | loop_cm | ss_cold |
-| Common mode 10 ms after the supply ramp | at most 30 mV | 1.53 mV | startup | ff_hot |
-| Supply power, iref included | at most 5 uW | 2.02 uW | power | tt |
-| Transient gain from power-up | 18 to 21 dB | 19.06 to 19.20 dB | function | tt, ss_cold |
-| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.135% | thd | tt |
-| Common mode at the operating point | at most 30 mV | 1.61 mV | ac | ff_hot |
-| Well-junction share of the OTA current | at most 5% | 0.32% | ac | ff_hot |
-| Common mode 20 ms after the supply crosses its range | at most 30 mV | 4.34 mV | drift | ff_hot |
+| Input-referred noise, 1 to 200 Hz | at most 5 uVrms | 1.99 uVrms | noise | ss_cold |
+| Input-referred noise at tt (stretch) | at most 3 uVrms | 1.63 uVrms | noise | tt |
+| Midband gain at 40 Hz | 18 to 21 dB | 19.64 to 19.67 dB | ac | all three |
+| CMRR at 50 Hz | at least 45 dB | 65.9 dB | cmrr | tt, sample 30 |
+| Differential phase margin | at least 60 deg | 97.5 deg | loop_dm | ff_hot |
+| Common-mode phase margin | at least 45 deg | -76.7 deg, not met (88.2 deg at tt) | loop_cm | ss_cold |
+| Common mode 10 ms after the supply ramp | at most 30 mV | 0.80 mV | startup | ff_hot |
+| The same over mismatch | at most 30 mV | 25.5 mV | startup | tt, sample 1 |
+| Re-fires after the power-up release | none | none | startup | all three |
+| The same over mismatch | none | 1 fire in 4 of 30 samples, not met | startup | ff_hot |
+| Supply power, iref included | at most 5 uW | 1.47 uW | power | tt |
+| Supply power (stretch) | 1 uW at tt, 10 uW at ff_hot | 1.47 uW and 13.7 uW, not met | power | tt, ff_hot |
+| Transient gain from power-up | 18 to 21 dB | 19.67 to 19.70 dB | function | tt, ss_cold |
+| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.228% | thd | tt |
+| Common mode at the operating point | at most 30 mV | 0.90 mV | ac | ff_hot |
+| Well-junction share of the OTA current | at most 5% | 0.16% | ac | ff_hot |
+| Common mode 20 ms after the supply crosses its range | at most 30 mV | 2.13 mV | drift | ff_hot |
+| Re-fires once the supply has settled, over mismatch | none | none in 89 runs, one run stopped | drift | ff_hot, sample 18 |
+| Common mode at 134 mV of differential output | at most 30 mV | 2.50 mV | swing | ss_cold |
+| Back to the linear range after a 300 mV step | at most 50 ms | 2.19 ms | recovery | ss_cold |
+| Left for the iref source | at least 150 mV | 185 mV | ac | ss_cold |
+| rst at every operating point | at most 10 mV | under 1e-5 mV | ac, noise, cmrr, loop_dm, loop_cm | all |
+| Gate to output, at gmin 1e-18 | at least 5e11 ohm | 5.08e11 ohm | gatepath | ff_hot |
 | Model gain against the transistors | at most 0.5 dB | not built | model | |
 
-The rows still open are listed in `signoff/pending`, which CI prints.
+The rows still open are listed in `signoff/pending`, which CI prints, with what is known of each. The crossings of the plan are recorded in `doc/crossings.rst`, written by `make crossings` (not part of CI).
 
 ## Commands
 
@@ -65,14 +75,14 @@ make test    # the project's own tests, then signoff run on each configuration i
 | core | SPICE, `spice/core.spice` | ga gb outa outb vmid vbn rst vdd vss |
 | channel | SPICE, `spice/channel.spice` | inp inn outp outn iref vmid vdd vss |
 
-The bench feeds iref (100 nA) from vdd, so it counts in the supply power. The vbn diode needs 0.51 V at ss_cold (`signoff sim sweeps/design.toml bias --corner ss_cold`), which leaves about 40 mV of the 0.55 V supply for the source of iref. Until core is drawn, `core_loads` in `spice/core.spice` carries estimated wire and well capacitance.
+The bench feeds iref (100 nA) from vdd, so it counts in the supply power. vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench). Until core is drawn, `core_loads` in `spice/core.spice` carries estimated wire and well capacitance.
 
 ## Limits of the simulation
 
-The kit's junction diodes carry no noise, and the pseudo-resistor's resistance is set by the leakage of its drain junction, so `.noise` leaves out the pseudo-resistor's own noise. Taken as 4kT/R, with R the r_ac_gohm that `signoff sim sweeps/design.toml pseudores --corner NAME` prints (1.3e5 Gohm at tt, 1.2e3 Gohm at ff_hot), it adds about 0.1 uVrms at tt and 0.9 uVrms for each half at ff_hot, 1.3 uVrms for the pair, referred to the input over 1 to 200 Hz.
+The kit's junction diodes carry no noise, and the pseudo-resistor's resistance is set by the leakage of its drain junction, so `.noise` leaves out the noise of the gate path. Taken as 4kT/R over the whole gate path (pseudo-resistor and open reset switch), with R from the gatepath bench at gmin 1e-18, it adds about 1.97 uVrms referred to the input over 1 to 200 Hz at ff_hot (`feedback_noise_uvrms` of ``signoff run signoff/julvane.toml``, gatepath bench), where the path is lowest at 5.08e11 ohm; the bench puts the high-pass corner there at 0.157 Hz.
 
-The benches run at ngspice's default gmin of 1e-12 S, which sits across every junction and puts of the order of 1e12 ohm in parallel with the pseudo-resistors. The high-pass corner printed by the ac bench (0.09 to 0.32 Hz) is therefore set by the simulator more than by the pseudo-resistor. With gmin at 1e-18 S the operating point at ss_cold settles on a false state with the outputs at a rail, so the smaller gmin is not used.
+The operating-point benches (ac, noise, cmrr and the loops) run at ngspice's default gmin of 1e-12 S, which puts of the order of 1e12 ohm across every junction, so the high-pass corner printed by the ac bench (0.13 to 0.32 Hz) is the simulator's. The gatepath, startup, drift, swing and recovery benches run at gmin 1e-18, and the transients among them use gear integration and the KLU solver (see `doc/failures.rst`).
 
-The DDA sets the split between its two well outputs with a res_xhigh_po_0p35 resistor, which ngspice simulates without its temperature coefficient and with almost none of its thermal noise. It carries only common-mode signal, which the differential figures reject.
+The kit's res_xhigh_po_0p35 model, which sets the DDA's well split and the reset window, has a strong temperature coefficient in ngspice (6.53, 5.68 and 4.83 Mohm at 0, 27 and 70 C for L = 770, a DC run of the resistor alone, not kept in the project) and a voltage coefficient that turns its resistance negative beyond about 1 kV, which a Newton step can reach.
 
-The sf and fs crossings are outside the range of the wells (see `doc/skew.rst`).
+The sf and fs crossings are outside the range of the wells (see `doc/skew.rst` and `doc/crossings.rst`).
