@@ -8,7 +8,7 @@ CORNER ?= tt
 
 BENCHES := ac noise cmrr loop_dm loop_cm startup drift swing recovery gatepath power function thd
 CROSSINGS := ff_hot_055,ss_cold_065,sf_cold_055,sf_cold_065,sf_hot_055,sf_hot_065,fs_cold_055,fs_cold_065,fs_hot_055,fs_hot_065,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_RUN := signoff sim sweeps/crossings.toml startup function ac loop_cm --corner $(CROSSINGS) --samples 0 --out build/crossings
+CROSSING_RUN := signoff sim sweeps/crossings.toml startup function ac loop_cm --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 
 .PHONY: all netlists sim test unit signoff skew-table crossings reset-schematic clean
 

@@ -23,6 +23,8 @@ vprobepw pvpw 0 0
 vprobenw pvnw 0 {vdd}
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 op
 let vocm = (v(outp) + v(outn))/2
 let vocm_op_mv = 1000*abs(vocm - v(vdd)/2)

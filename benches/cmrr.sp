@@ -16,6 +16,8 @@ cloadn outn 0 2p
 
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 * the first plain Newton step from the zero guess once overflowed the poly resistor model of one
 * mismatch sample, so the operating point starts from gmin stepping
 option noopiter

@@ -17,6 +17,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "run vocm_error_mv" > worst.txt

@@ -14,9 +14,9 @@ xen sn inn electrode
 * core's blocks with each output cut between the ota (x) and the dda sense input (y)
 xfrontend inp inn ga gb outn outp frontend
 xota ga gb outn outp vpw vnw rst vdd 0 ota
-xdda sensea senseb vmid vbn vpw vnw vdd 0 dda
+xdda sensea senseb vcm vbn vpw vnw vdd 0 dda
 xloads ga gb outn outp vpw vnw 0 core_loads
-xbias iref vbn vmid vdd 0 bias
+xbias iref vbn vmid vcm vdd 0 bias
 xreset vbn outn outp vmid rst vdd 0 reset
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -28,6 +28,8 @@ iza 0 outn dc 0 ac 0
 izb 0 outp dc 0 ac 0
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

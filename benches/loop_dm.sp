@@ -13,8 +13,8 @@ xen sn inn electrode
 
 * the channel's blocks with each gate net cut between the network (x) and the ota (y)
 xfrontend inp inn gxa gxb outn outp frontend
-xcore gya gyb outn outp vmid vbn rst vdd 0 core
-xbias iref vbn vmid vdd 0 bias
+xcore gya gyb outn outp vcm vbn rst vdd 0 core
+xbias iref vbn vmid vcm vdd 0 bias
 xreset vbn outn outp vmid rst vdd 0 reset
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -26,6 +26,8 @@ iza 0 gxa dc 0 ac 0
 izb 0 gxb dc 0 ac 0 180
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op

@@ -16,6 +16,8 @@ cloadn outn 0 2p
 
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 op
 let rst_op_mv = 1000*abs(v(xchannel.rst))
 echo "rst_op_mv = $&rst_op_mv"

@@ -15,6 +15,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 tran 20u 15m 0 20u
 let supply = -1e6*v(vdd)*i(vdd)
 meas tran power_uw avg supply from=5m to=15m

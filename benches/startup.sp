@@ -15,6 +15,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let level = @vp[dc]
@@ -27,8 +29,11 @@ foreach electrodes $&level 0
   * gear integration: under trapezoidal integration one step at a reset hold once landed on a false
   * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV; the KLU solver,
   * where the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V
+  * steps of at most 2 us, because with 10 us steps mismatch samples at ff_hot landed on false
+  * solutions of the poly resistor model during the hold and fired again every 3.6 ms, where
+  * 0.5, 2 and 5 us steps agree on one clean release
   option gmin=1e-18 method=gear klu noopiter
-  tran 10u 10m 0 10u
+  tran 10u 10m 0 2u
   let vocm = (v(outp) + v(outn))/2
   let error = 1000*(vocm - v(vdd)/2)
   meas tran error_at_end find error at=10m

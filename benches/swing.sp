@@ -17,6 +17,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 ac lin 1 40 40
 let gain = mag(v(outp) - v(outn))
 let step = 0.134/gain

@@ -103,4 +103,19 @@ The swing bench sizes its electrode step from the 40 Hz gain of an ac run, but i
 Re-fire count during the ramp
 -----------------------------
 
-At ff_hot, rst lagged half the supply for a moment during the 100 us power-up ramp and then rose again, and the re-fire measure took that dip for the release and the rest of the power-up hold for a re-fire. At tt a value of 4e-71 V at 0 V of supply did the same. The measure now leaves out the samples before the supply first reaches 90% of its last value, with a unit test for each case.
+At ff_hot, rst lagged half the supply for a moment during the 100 us power-up ramp and then rose again, and the re-fire measure took that dip for the release and the rest of the power-up hold for a re-fire. At tt a value of 4e-71 V at 0 V of supply did the same. The measure then left out the samples before the supply first reached 90% of its last value, with a unit test for each case. That rule failed on a drift record that starts at 0.55 V and ends at 0.65 V: the supply reached 90% of 0.65 V only at about 30 ms, after the release at 1.1 ms, so the measure saw no release and stopped with "the line never falls through half the supply" (ff_hot sample 11, ``signoff sim signoff/julvane.toml drift --corner ff_hot``). The threshold is now 90% of the lowest supply over the last nine tenths of the record, with unit tests of such a record with and without a rise after 130 ms.
+
+Second common-mode loop through vmid
+------------------------------------
+
+At ss_cold the loop_cm bench gave -76.7 deg: the cut loop's phase rose through 180 deg near 2 Hz with 60 dB of gain. The cut at the DDA's sense inputs left a second loop closed: the outputs move the sources of the reset block's pairs, whose gates are on vmid, and vmid was also the DDA's reference. The coupling from the output common mode to vmid was -58 dB at 1 Hz, rising 20 dB a decade to -17 dB above 100 Hz (an ac run of the bias and reset blocks alone at ss_cold, not kept in the project), since the divider's 16 pA at ss_cold leaves vmid at gigaohms. Times a loop gain of up to 64 dB, that loop's gain passed 1 between about 1 Hz and 500 Hz, so the cut loop had right-half-plane poles. A capacitor on vmid cannot cure it in that band, where the coupling is set by the divider's resistance times the coupling capacitance (100 pF only moved the wrap from 2 to 1.6 Hz). With an ideal buffer between vmid and the reset block the same bench gave about 80 deg. The bias block now has a second divider, vcm, which only the DDA's reference gates see; vmid still serves the reset block and the next stage. The new divider is W=1 L=12, so the two draw 43.6 nA at ff_hot together, under the 0.05 uA budget (``signoff sim sweeps/design.toml bias --corner ff_hot``). A first try with both dividers at L=12 left the reset block's vmid 25 mV low at the release at ss_cold, and vmid keeps L=6.
+
+Last pump phase after the release
+---------------------------------
+
+At the release the ring oscillator ran on for up to a period after hold fell, and a last rising phase lifted a pump node by 0.4 V, which passed through the bootstrap's PMOS switch and put rst back at 0.5 V for 0.5 us (ss_cold sample 3, in a rerun of its startup deck with the records of the pump nodes added). The re-fire measure counted it in 4 of 30 mismatch samples at ff_hot and, once vmid had its own divider, in 2 of 30 at ss_cold. Both pump phases are now NOR gates with done, so neither can rise after the release.
+
+False solutions at the taps of the well divider
+-----------------------------------------------
+
+With steps of at most 10 us, ff_hot mismatch samples 6 and 17 of the startup bench sat with vpw at 0.80 V during the hold, above the 0.65 V supply, and at -1.86 kV after the release; the channel then fired every 3.6 ms and ended 212 mV off. The same deck of sample 17 with steps of at most 0.5, 2 and 5 us released once at 1.398 ms and ended 0.10 mV off, and the startup bench was moved to steps of at most 2 us. A whole run at 2 us still had one such sample at tt (sample 28, 134 mV), and two drift runs at ff_hot (samples 7 and 9) ended 212 mV off with five fires each. In each, one step of about 20 ns put the DDA's divider taps, which the three series units of res_xhigh_po_0p35 between vpw and vss held, at thousands of volts, where the model's resistance turns negative (records of every node of the tt sample 28 and ff_hot sample 17 decks, not kept). The lower arm of the divider is now one resistor of L = 1500, three times R1, with no tap, and the two decks that failed now run through: tt sample 28 at 2 us ends 1.10 mV off at 10 ms, and ff_hot sample 17 at 10 us, whose old divider jumped at 1.19 ms, is 0.42 mV off at 1.7 ms, where that run stopped. The startup bench keeps steps of at most 2 us.

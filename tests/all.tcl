@@ -269,6 +269,35 @@ test refires-ramp-dip {a dip under half the supply during the ramp is no release
         {0 0.1 0.16 0.35 0.65 1.2 0 0} {0 0.11 0.37 0.37 0.65 0.65 0.65 0.65}
 } -result 0
 
+# supply up to 0.55 V in 0.1 ms, moved to 0.65 V between 10 and 110 ms, released at 1 ms
+proc drift_record {pulses} {
+    set times {}
+    set values {}
+    set supplies {}
+    for {set step 0} {$step <= 1500} {incr step} {
+        set time [expr {$step*1e-4}]
+        set supply [expr {$time < 1e-4 ? 5500*$time : ($time < 10e-3 ? 0.55 : ($time < 110e-3 ? 0.55 + ($time - 10e-3) : 0.65))}]
+        set value [expr {$time < 1e-3 ? 2*$supply : 0}]
+        foreach start $pulses {
+            if {$time >= $start && $time < $start + 1e-3} {
+                set value $supply
+            }
+        }
+        lappend times $time
+        lappend values $value
+        lappend supplies $supply
+    }
+    list $times $values $supplies
+}
+
+test refires-drift-release {a release before the supply moves up is still the release} -body {
+    measure::refires {*}[drift_record {}] 0.13
+} -result 0
+
+test refires-drift-late {a rise after 130 ms with no fall before the supply moved counts} -body {
+    list [measure::refires {*}[drift_record {140e-3}] 0.13] [measure::refires {*}[drift_record {60e-3 140e-3}] 0.13]
+} -result {1 1}
+
 test refires-never-released {a line that never falls fails} -body {
     measure::refires {0 1e-3 2e-3} {0.6 0.6 0.6} {0.6 0.6 0.6}
 } -returnCodes error -match glob -result {*never falls*}

@@ -190,13 +190,21 @@ proc measure::worst {values} {
 }
 
 # rises of a line through half the supply after it was first released; samples before the supply
-# first reaches 90% of its last value are left out, since during the power-up ramp the line may
-# lag half the supply and that is no release
+# first reaches 90% of its lowest value over the last nine tenths of the record are left out, since
+# during the power-up ramp the line may lag half the supply and that is no release, while a supply
+# that moves later (from 0.55 to 0.65 V) must not hide the release before it moves
 proc measure::refires {times values supplies {from 0}} {
     if {![llength $supplies]} {
         error "empty record"
     }
-    set settled [expr {0.9*[lindex $supplies end]}]
+    set after [expr {[lindex $times 0] + 0.1*([lindex $times end] - [lindex $times 0])}]
+    set lowest {}
+    foreach time $times supply $supplies {
+        if {$time >= $after && ($lowest eq "" || $supply < $lowest)} {
+            set lowest $supply
+        }
+    }
+    set settled [expr {0.9*$lowest}]
     set ramped 0
     set released 0
     set count 0

@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {reference diode} -40 -260 0 0 0.3 0.3 {}
-T {mid-supply divider} 360 -260 0 0 0.3 0.3 {}
+T {mid-supply dividers: vmid for the reset block and the next stage, vcm for the dda alone} 360 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=iref}
 C {iopin.sym} -400 -180 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=vmid}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=vcm}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/res_generic_m1.sym} 0 -120 0 0 {name=R1 W=1 L=1 model=res_generic_m1 mult=1}
@@ -84,7 +85,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -100 0 0 {name=MPTOP L=6 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/6 holds the divider near 30 nA at ff_hot, LVT still settles vmid within 1 ms at ss_cold} 460 -140 0 0 0.15 0.15 {}
+T {W/L 1/6 holds this divider near 30 nA at ff_hot, and LVT still settles vmid under the reset block's gates before the release at ss_cold} 460 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -130 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l8 lab=vmid}
 C {lab_pin.sym} 420 -70 0 1 {name=l9 lab=vmid}
@@ -98,3 +99,21 @@ C {lab_pin.sym} 420 70 0 1 {name=l11 lab=vmid}
 C {lab_pin.sym} 380 100 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 420 130 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 420 100 0 1 {name=l14 lab=vmid}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=MPTOPC L=12 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/12 holds this divider near 15 nA at ff_hot, so the two stay under the 0.05 uA budget. It is kept for the dda alone, because a gate that follows the outputs (a reset pair, the next stage) would move the loop reference and close a second, positive common-mode loop through vmid} 1060 -140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 -130 0 1 {name=l207 lab=vdd}
+C {lab_pin.sym} 980 -100 0 0 {name=l208 lab=vcm}
+C {lab_pin.sym} 1020 -70 0 1 {name=l209 lab=vcm}
+C {lab_pin.sym} 1020 -100 0 1 {name=l210 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=MPBOTC L=12 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {matches MPTOPC, its own n-well at vcm keeps VSB = 0} 1060 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1020 70 0 1 {name=l211 lab=vcm}
+C {lab_pin.sym} 980 100 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 1020 130 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 1020 100 0 1 {name=l214 lab=vcm}

@@ -14,11 +14,13 @@ L 4 80 -80 80 80 {}
 L 4 -100 -40 -80 -40 {}
 L 4 -100 40 -80 40 {}
 L 4 80 0 100 0 {}
+L 4 80 40 100 40 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=iref dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=vbn dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=vmid dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=vcm dir=inout}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
 T {@symname} -40 -10 0 0 0.3 0.3 {}
@@ -26,5 +28,6 @@ T {@name} 40 -110 0 0 0.2 0.2 {}
 T {iref} -75 -50 0 0 0.15 0.15 {}
 T {vbn} -75 30 0 0 0.15 0.15 {}
 T {vmid} 40 -10 0 0 0.15 0.15 {}
+T {vcm} 50 30 0 0 0.15 0.15 {}
 T {vdd} 5 -75 0 0 0.15 0.15 {}
 T {vss} 5 60 0 0 0.15 0.15 {}

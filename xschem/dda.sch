@@ -164,19 +164,11 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 -150 0 0 {name=R1 L=500 model=res_xh
 C {lab_pin.sym} 2700 -180 0 1 {name=l65 lab=vnw}
 C {lab_pin.sym} 2700 -120 0 1 {name=l66 lab=vpw}
 C {lab_pin.sym} 2680 -150 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 -150 0 0 {name=R2 L=500 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 -150 0 0 {name=R2 L=1500 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 -180 0 1 {name=l68 lab=vpw}
-C {lab_pin.sym} 2900 -120 0 1 {name=l69 lab=div2}
+C {lab_pin.sym} 2900 -120 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 2880 -150 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3100 -150 0 0 {name=R3 L=500 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3100 -180 0 1 {name=l71 lab=div2}
-C {lab_pin.sym} 3100 -120 0 1 {name=l72 lab=div3}
-C {lab_pin.sym} 3080 -150 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3300 -150 0 0 {name=R4 L=500 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -180 0 1 {name=l74 lab=div3}
-C {lab_pin.sym} 3300 -120 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 3280 -150 0 0 {name=l76 lab=vss}
-T {equal units, vpw at three quarters of vnw, about 15 Mohm in all} 2700 -240 0 0 0.15 0.15 {}
+T {R2 three times R1, vpw at three quarters of vnw, about 11 Mohm in all. R2 is one resistor rather than three units in series, because transients landed on false solutions of thousands of volts at the taps between units, which only the poly resistor model held} 2700 -240 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=CC1 model=cap_mim_m3_1 W=118 L=118 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 70 0 1 {name=l77 lab=zero}
 C {lab_pin.sym} 2700 130 0 1 {name=l78 lab=vnw}

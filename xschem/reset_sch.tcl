@@ -184,11 +184,17 @@ for {set i 0} {$i < 5} {incr i} {
     capacitor CRING[expr {$i + 1}] [expr {$left + 300}] [expr {$y + 200}] 14 14 $out vss ""
 }
 inverter CLK1 $x [expr {$y + 700}] ring5 clock1_n
-device pfet MPPHI1 [expr {$x + 400}] [expr {$y + 700}] 4 0.5 phi1 clock1_n vdd vdd \
-    "drives 0.2 pF within a microsecond at ss_cold"
-device nfet MNPHI1 [expr {$x + 400}] [expr {$y + 840}] 2 0.5 phi1 clock1_n vss vss ""
-device pfet MPPHI2 [expr {$x + 800}] [expr {$y + 700}] 4 0.5 phi2 phi1 vdd vdd "as MPPHI1"
-device nfet MNPHI2 [expr {$x + 800}] [expr {$y + 840}] 2 0.5 phi2 phi1 vss vss ""
+text "both phases are nor gates with done, because the ring runs on for up to a period after hold falls and a last rising phase lifted a pump node, which put rst back above vdd/2 for 0.5 us after the release" \
+    [expr {$x + 360}] [expr {$y + 620}]
+device pfet MPPHI1D [expr {$x + 400}] [expr {$y + 700}] 8 0.5 phi1_mid done vdd vdd \
+    "two in series, each twice the width, drive 0.2 pF within a microsecond at ss_cold"
+device pfet MPPHI1 [expr {$x + 400}] [expr {$y + 840}] 8 0.5 phi1 clock1_n phi1_mid vdd ""
+device nfet MNPHI1 [expr {$x + 400}] [expr {$y + 980}] 2 0.5 phi1 clock1_n vss vss ""
+device nfet MNPHI1D [expr {$x + 660}] [expr {$y + 980}] 2 0.5 phi1 done vss vss "holds phi1 at vss once done rises"
+device pfet MPPHI2D [expr {$x + 1000}] [expr {$y + 700}] 8 0.5 phi2_mid done vdd vdd "as MPPHI1D"
+device pfet MPPHI2 [expr {$x + 1000}] [expr {$y + 840}] 8 0.5 phi2 phi1 phi2_mid vdd ""
+device nfet MNPHI2 [expr {$x + 1000}] [expr {$y + 980}] 2 0.5 phi2 phi1 vss vss ""
+device nfet MNPHI2D [expr {$x + 1260}] [expr {$y + 980}] 2 0.5 phi2 done vss vss "as MNPHI1D"
 
 # bootstrap
 set x 0

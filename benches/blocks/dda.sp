@@ -3,8 +3,8 @@ julvane dda: output common mode held through the wells at a forced differential 
 
 * rst at vdd closes the reset switches, so each inverter sits at its trip point
 xota ga gb outa outb vpw vnw rst vdd 0 ota
-xdda outa outb vmid vbn vpw vnw vdda 0 dda
-xbias iref vbn vmid vdd 0 bias
+xdda outa outb vcm vbn vpw vnw vdda 0 dda
+xbias iref vbn vmid vcm vdd 0 bias
 vdd vdd 0 {vdd}
 vrst rst 0 {vdd}
 vsense vdd vdda 0
@@ -14,6 +14,8 @@ iref vdd iref 100n
 vdiff outa outb {vdiff}
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 * default gmin; every figure is a dc operating point of the closed loop
 let ut = 8.617333e-5*($temp + 273.15)
 
@@ -24,7 +26,7 @@ foreach mv 0 134 200
   op
   let vocm = (v(outa) + v(outb))/2
   let vocm_error = 1000*abs(vocm - v(vdd)/2)
-  let sense_error = 1000*abs(vocm - v(vmid))
+  let sense_error = 1000*abs(vocm - v(vcm))
   let rst = v(rst)
   echo "vocm_error_$mv{}_mv = $&vocm_error"
   echo "sense_error_$mv{}_mv = $&sense_error"

@@ -8,6 +8,8 @@ vpw vpw 0 {pw}
 vnw vnw 0 {vdd-nwdrop}
 
 .control
+* single-threaded, so a rerun repeats exactly
+set num_threads=1
 * p-well at pw = i/10 V above vss, n-well nwdrop = j/10 V below vdd
 foreach i 0 1 2 3 4
   foreach j 0 1 2 3 4

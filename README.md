@@ -11,36 +11,36 @@ Julvane is one ECG front-end channel for a wearable patch that runs straight fro
  inn --[1M || 4.7n]--+--| Cin 22p |--+--gb--[inverter b]--+-- outp --+-- 2 pF
                                      (same feedback network)         |
                         vpw (p-wells), vnw (n-wells) ^               |
-                      vmid --> [ dda: (outp+outn)/2 against vmid ] <-+
- iref --> [ bias: mirror -> vbn, divider -> vmid ]   [ reset: rst after power-up or a lost common mode ]
+                       vcm --> [ dda: (outp+outn)/2 against vcm ] <-+
+ iref --> [ bias: mirror -> vbn, dividers -> vmid, vcm ]   [ reset: rst after power-up or a lost common mode ]
 ```
 
 ## Results
 
-Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from one `signoff run signoff/julvane.toml` on the schematic netlists that `make netlists` writes from the xschem leaves (no layout is extracted yet), except the cmrr rows, which come from `signoff sim signoff/julvane.toml cmrr --corner tt` after its operating point was changed to start from gmin stepping. Mismatch rows are the worst of 30 fixed-seed samples.
+Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from one `signoff run signoff/julvane.toml` on the schematic netlists that `make netlists` writes from the xschem leaves (no layout is extracted yet). Mismatch rows are the worst of 30 fixed-seed samples.
 
 | Row | Limit | Result | Bench | Corner |
 |---|---|---|---|---|
 | Input-referred noise, 1 to 200 Hz | at most 5 uVrms | 1.99 uVrms | noise | ss_cold |
 | Input-referred noise at tt (stretch) | at most 3 uVrms | 1.63 uVrms | noise | tt |
 | Midband gain at 40 Hz | 18 to 21 dB | 19.64 to 19.67 dB | ac | all three |
-| CMRR at 50 Hz | at least 45 dB | 65.9 dB | cmrr | tt, sample 30 |
+| CMRR at 50 Hz | at least 45 dB | 66.1 dB | cmrr | tt, sample 30 |
 | Differential phase margin | at least 60 deg | 97.5 deg | loop_dm | ff_hot |
-| Common-mode phase margin | at least 45 deg | -76.7 deg, not met (88.2 deg at tt) | loop_cm | ss_cold |
+| Common-mode phase margin | at least 45 deg | 81.1 deg | loop_cm | ss_cold |
 | Common mode 10 ms after the supply ramp | at most 30 mV | 0.80 mV | startup | ff_hot |
-| The same over mismatch | at most 30 mV | 25.5 mV | startup | tt, sample 1 |
+| The same over mismatch | at most 30 mV | 8.66 mV | startup | ff_hot, sample 8 |
 | Re-fires after the power-up release | none | none | startup | all three |
-| The same over mismatch | none | 1 fire in 4 of 30 samples, not met | startup | ff_hot |
+| The same over mismatch | none | none | startup | all three |
 | Supply power, iref included | at most 5 uW | 1.47 uW | power | tt |
 | Supply power (stretch) | 1 uW at tt, 10 uW at ff_hot | 1.47 uW and 13.7 uW, not met | power | tt, ff_hot |
-| Transient gain from power-up | 18 to 21 dB | 19.67 to 19.70 dB | function | tt, ss_cold |
-| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.228% | thd | tt |
+| Transient gain from power-up | 18 to 21 dB | 19.67 to 19.69 dB | function | tt, ff_hot |
+| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.229% | thd | tt |
 | Common mode at the operating point | at most 30 mV | 0.90 mV | ac | ff_hot |
 | Well-junction share of the OTA current | at most 5% | 0.16% | ac | ff_hot |
-| Common mode 20 ms after the supply crosses its range | at most 30 mV | 2.13 mV | drift | ff_hot |
-| Re-fires once the supply has settled, over mismatch | none | none in 89 runs, one run stopped | drift | ff_hot, sample 18 |
-| Common mode at 134 mV of differential output | at most 30 mV | 2.50 mV | swing | ss_cold |
-| Back to the linear range after a 300 mV step | at most 50 ms | 2.19 ms | recovery | ss_cold |
+| Common mode 20 ms after the supply crosses its range | at most 30 mV | 2.12 mV | drift | ff_hot |
+| Re-fires once the supply has settled, over mismatch | none | none | drift | all three |
+| Common mode at 134 mV of differential output | at most 30 mV | 3.20 mV | swing | ss_cold |
+| Back to the linear range after a 300 mV step | at most 50 ms | 2.20 ms | recovery | ss_cold |
 | Left for the iref source | at least 150 mV | 185 mV | ac | ss_cold |
 | rst at every operating point | at most 10 mV | under 1e-5 mV | ac, noise, cmrr, loop_dm, loop_cm | all |
 | Gate to output, at gmin 1e-18 | at least 5e11 ohm | 5.08e11 ohm | gatepath | ff_hot |
@@ -69,13 +69,13 @@ make test    # the project's own tests, then signoff run on each configuration i
 |---|---|---|
 | ota | xschem | ga gb outa outb vpw vnw rst vdd vss |
 | dda | xschem | outa outb vmid vbn vpw vnw vdd vss |
-| bias | xschem | iref vbn vmid vdd vss |
+| bias | xschem | iref vbn vmid vcm vdd vss |
 | reset | xschem | vbn outa outb vmid rst vdd vss |
 | pseudores | xschem | a b |
 | core | SPICE, `spice/core.spice` | ga gb outa outb vmid vbn rst vdd vss |
 | channel | SPICE, `spice/channel.spice` | inp inn outp outn iref vmid vdd vss |
 
-The bench feeds iref (100 nA) from vdd, so it counts in the supply power. vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench). Until core is drawn, `core_loads` in `spice/core.spice` carries estimated wire and well capacitance.
+The bias block has two equal-ratio dividers at mid-supply: vcm, which only the DDA's reference gates see (the core's vmid pin takes it), and vmid, which serves the reset block and is the channel's pin for the next stage. A gate that follows the outputs, such as a reset pair's, would otherwise move the loop's own reference and close a second, positive common-mode loop (see `doc/failures.rst`). The bench feeds iref (100 nA) from vdd, so it counts in the supply power. vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench). Until core is drawn, `core_loads` in `spice/core.spice` carries estimated wire and well capacitance.
 
 ## Limits of the simulation
 
@@ -83,6 +83,6 @@ The kit's junction diodes carry no noise, and the pseudo-resistor's resistance i
 
 The operating-point benches (ac, noise, cmrr and the loops) run at ngspice's default gmin of 1e-12 S, which puts of the order of 1e12 ohm across every junction, so the high-pass corner printed by the ac bench (0.13 to 0.32 Hz) is the simulator's. The gatepath, startup, drift, swing and recovery benches run at gmin 1e-18, and the transients among them use gear integration and the KLU solver (see `doc/failures.rst`).
 
-The kit's res_xhigh_po_0p35 model, which sets the DDA's well split and the reset window, has a strong temperature coefficient in ngspice (6.53, 5.68 and 4.83 Mohm at 0, 27 and 70 C for L = 770, a DC run of the resistor alone, not kept in the project) and a voltage coefficient that turns its resistance negative beyond about 1 kV, which a Newton step can reach.
+The kit's res_xhigh_po_0p35 model, which sets the DDA's well split and the reset window, has a strong temperature coefficient in ngspice (6.53, 5.68 and 4.83 Mohm at 0, 27 and 70 C for L = 770, a DC run of the resistor alone, not kept in the project) and a voltage coefficient that turns its resistance negative beyond about 1 kV, which a Newton step can reach. Transient steps landed there at the taps of a divider of unit resistors, so the DDA's well divider has no tap between resistors, and the startup bench takes steps of at most 2 us.
 
 The sf and fs crossings are outside the range of the wells (see `doc/skew.rst` and `doc/crossings.rst`).
