@@ -108,12 +108,12 @@ At ff_hot, rst lagged half the supply for a moment during the 100 us power-up ra
 Second common-mode loop through vmid
 ------------------------------------
 
-At ss_cold the loop_cm bench gave -76.7 deg: the cut loop's phase rose through 180 deg near 2 Hz with 60 dB of gain. The cut at the DDA's sense inputs left a second loop closed: the outputs move the sources of the reset block's pairs, whose gates are on vmid, and vmid was also the DDA's reference. The coupling from the output common mode to vmid was -58 dB at 1 Hz, rising 20 dB a decade to -17 dB above 100 Hz (an ac run of the bias and reset blocks alone at ss_cold, not kept in the project), since the divider's 16 pA at ss_cold leaves vmid at gigaohms. Times a loop gain of up to 64 dB, that loop's gain passed 1 between about 1 Hz and 500 Hz, so the cut loop had right-half-plane poles. A capacitor on vmid cannot cure it in that band, where the coupling is set by the divider's resistance times the coupling capacitance (100 pF only moved the wrap from 2 to 1.6 Hz). With an ideal buffer between vmid and the reset block the same bench gave about 80 deg. The bias block now has a second divider, vcm, which only the DDA's reference gates see; vmid still serves the reset block and the next stage. The new divider is W=1 L=12, so the two draw 43.6 nA at ff_hot together, under the 0.05 uA budget (``signoff sim sweeps/design.toml bias --corner ff_hot``). A first try with both dividers at L=12 left the reset block's vmid 25 mV low at the release at ss_cold, and vmid keeps L=6.
+At ss_cold the loop_cm bench gave -76.7 deg: the cut loop's phase rose through 180 deg near 2 Hz with 60 dB of gain. The cut at the DDA's sense inputs left a second loop closed: the outputs move the sources of the reset block's pairs, whose gates are on vmid, and vmid was also the DDA's reference. The coupling from the output common mode to vmid was -58 dB at 1 Hz, rising 20 dB a decade to -17 dB above 100 Hz (an ac run of the bias and reset blocks alone at ss_cold, not kept in the project), since the divider's 16 pA at ss_cold leaves vmid at gigaohms. Times a loop gain of up to 64 dB, that loop's gain passed 1 between about 1 Hz and 500 Hz, so the cut loop had right-half-plane poles. A capacitor on vmid cannot cure it in that band, where the coupling is set by the divider's resistance times the coupling capacitance (100 pF only moved the wrap from 2 to 1.6 Hz). With an ideal buffer between vmid and the reset block the same bench gave about 80 deg. The bias block now has a second divider, vcm, which only the DDA's reference gates see; vmid still serves the reset block and the next stage. The new divider is W=1 L=12, so the two draw 43.6 nA at ff_hot together, under the 0.05 uA budget (``signoff sim sweeps/design.toml bias --corner ff_hot``). A first try with both dividers at L=12 left the reset block's vmid 25 mV low at the release at ss_cold, and vmid keeps L=6. The pm_common_mode row now reads 81.1 deg at ss_cold and 88.1 deg at ff_hot (``signoff run signoff/julvane.toml``).
 
 Last pump phase after the release
 ---------------------------------
 
-At the release the ring oscillator ran on for up to a period after hold fell, and a last rising phase lifted a pump node by 0.4 V, which passed through the bootstrap's PMOS switch and put rst back at 0.5 V for 0.5 us (ss_cold sample 3, in a rerun of its startup deck with the records of the pump nodes added). The re-fire measure counted it in 4 of 30 mismatch samples at ff_hot and, once vmid had its own divider, in 2 of 30 at ss_cold. Both pump phases are now NOR gates with done, so neither can rise after the release.
+At the release the ring oscillator ran on for up to a period after hold fell, and a last rising phase lifted a pump node by 0.4 V, which passed through the bootstrap's PMOS switch and put rst back at 0.5 V for 0.5 us (ss_cold sample 3, in a rerun of its startup deck with the records of the pump nodes added). The re-fire measure counted it in 4 of 30 mismatch samples at ff_hot and, once vmid had its own divider, in 2 of 30 at ss_cold. Both pump phases are now NOR gates with done, and neither can rise after the release. The startup and drift benches then count no re-fire in any of their 90 mismatch runs (``signoff run signoff/julvane.toml``).
 
 False solutions at the taps of the well divider
 -----------------------------------------------

@@ -399,6 +399,28 @@ test crossings-missing {a missing values table fails} -body {
     crossings::read_values [file join $cases no_such_values.csv]
 } -returnCodes error -match glob -result {*nothing to read*}
 
+test crossings-posts {post figures fill a row the values table left out, and never replace one} -setup {
+    set folder [makeDirectory run]
+    file mkdir [file join $folder loop_cm fs_hot_055] [file join $folder loop_cm ss_cold_065]
+    makeFile "post loop: loop gain never crosses 0 dB\n" post.log [file join $folder loop_cm fs_hot_055]
+    makeFile "pm_deg = 87.36\nloop_low_db = 48.51\n" post.log [file join $folder loop_cm ss_cold_065]
+} -body {
+    set rows [crossings::read_posts [dict create loop_dc_gain [dict create ss_cold_065 12.0]] $folder loop_cm {pm_deg pm_common_mode loop_low_db loop_dc_gain}]
+    list [crossings::cell $rows pm_common_mode ss_cold_065 %.1f] [crossings::cell $rows loop_dc_gain ss_cold_065 %.1f] [crossings::cell $rows pm_common_mode fs_hot_055]
+} -cleanup {
+    removeDirectory run
+} -result {87.4 12.0 {not measured}}
+
+test crossings-posts-garbled {a post figure that is no number fails} -setup {
+    set folder [makeDirectory run]
+    file mkdir [file join $folder loop_cm tt]
+    makeFile "pm_deg = wide\n" post.log [file join $folder loop_cm tt]
+} -body {
+    crossings::read_posts {} $folder loop_cm {pm_deg pm_common_mode}
+} -cleanup {
+    removeDirectory run
+} -returnCodes error -match glob -result {*not a number*}
+
 test crossings-corners {corners are read in order with their passives} -setup {
     set path [makeFile "include = \"x\"\n\n\[\[corner\]\]\nname = \"fs_hot_055\"\nprocess = \"fs\"\nvdd = 0.55\ntemp = 70\n\n\[\[corner\]\]\nname = \"ss_cold_passives_low\"\nprocess = \"ss\"\nvdd = 0.55\ntemp = 0\nres = \"low\"\ncap = \"low\"\n\n\[\[bench\]\]\nname = \"ac\"\n" crossings.toml]
 } -body {
