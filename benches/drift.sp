@@ -24,13 +24,19 @@ set wr_vecnames
 echo "run vocm_error_mv" > worst.txt
 
 * from the other end of the 0.55 to 0.65 V range, and from 0.60 V
+* at 0.60 V the two starts are the same run, so it runs once
 let other = 1.2 - @vdd[pwl][7]
-foreach start $&other 0.6
+if abs(other - 0.6) < 1e-6
+  set starts = ( 0.6 )
+else
+  set starts = ( $&other 0.6 )
+end
+foreach start $starts
   alterparam start = $start
   reset
-  * gear integration: under trapezoidal integration one step at a reset hold once landed on a false
-  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV; the KLU solver,
-  * where the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V
+  * gear integration, because a trapezoidal step at a reset hold once landed on a false solution of the
+  * poly resistor model, whose resistance turns negative beyond about 1 kV. The KLU solver is used because
+  * the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V.
   option gmin=1e-18 method=gear klu noopiter
   tran 50u 150m 0 50u
   let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)

@@ -22,9 +22,9 @@ set wr_singlescale
 set wr_vecnames
 
 * the gates recover through the reset switches and leakage only, so gmin must not stand in for it
-* gear integration: under trapezoidal integration one step at a reset hold once landed on a false
-* solution of the poly resistor model, whose resistance turns negative beyond about 1 kV; the KLU solver,
-* where the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V
+* gear integration, because a trapezoidal step at a reset hold once landed on a false solution of the
+* poly resistor model, whose resistance turns negative beyond about 1 kV. The KLU solver is used because
+* the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V.
 option gmin=1e-18 method=gear klu noopiter
 tran 20u 90m 0 20u
 let outp = v(outp)

@@ -26,12 +26,9 @@ echo "run vocm_error_mv" > worst.txt
 foreach electrodes $&level 0
   alter vp dc = $electrodes
   alter vn dc = $electrodes
-  * gear integration: under trapezoidal integration one step at a reset hold once landed on a false
-  * solution of the poly resistor model, whose resistance turns negative beyond about 1 kV; the KLU solver,
-  * where the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V
-  * steps of at most 2 us, because with 10 us steps mismatch samples at ff_hot landed on false
-  * solutions of the poly resistor model during the hold and fired again every 3.6 ms, where
-  * 0.5, 2 and 5 us steps agree on one clean release
+  * gear integration and steps of at most 2 us, because trapezoidal steps at a reset hold and 10 us steps
+  * at ff_hot landed on false solutions of the poly resistor model, whose resistance turns negative beyond
+  * about 1 kV. The KLU solver is used because the default one took 25 times longer at tt.
   option gmin=1e-18 method=gear klu noopiter
   tran 10u 10m 0 2u
   let vocm = (v(outp) + v(outn))/2

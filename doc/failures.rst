@@ -119,3 +119,16 @@ False solutions at the taps of the well divider
 -----------------------------------------------
 
 With steps of at most 10 us, ff_hot mismatch samples 6 and 17 of the startup bench sat with vpw at 0.80 V during the hold, above the 0.65 V supply, and at -1.86 kV after the release; the channel then fired every 3.6 ms and ended 212 mV off. The same deck of sample 17 with steps of at most 0.5, 2 and 5 us released once at 1.398 ms and ended 0.10 mV off, and the startup bench was moved to steps of at most 2 us. A whole run at 2 us still had one such sample at tt (sample 28, 134 mV), and two drift runs at ff_hot (samples 7 and 9) ended 212 mV off with five fires each. In each, one step of about 20 ns put the DDA's divider taps, which the three series units of res_xhigh_po_0p35 between vpw and vss held, at thousands of volts, where the model's resistance turns negative (records of every node of the tt sample 28 and ff_hot sample 17 decks, not kept). The lower arm of the divider is now one resistor of L = 1500, three times R1, with no tap, and the two decks that failed now run through: tt sample 28 at 2 us ends 1.10 mV off at 10 ms, and ff_hot sample 17 at 10 us, whose old divider jumped at 1.19 ms, is 0.42 mV off at 1.7 ms, where that run stopped. The startup bench keeps steps of at most 2 us.
+
+CI time over its 30 minute target
+---------------------------------
+
+``.ci/run`` on a clean clone of c02835c took 37 min 21 s on 8 cores, against a target of 30 minutes. The run folders of that run give about 15,900 s of ngspice time: 8,640 s in the drift bench, 6,375 s in the startup bench and about 850 s in all the others, almost all of it in the 180 mismatch runs of the two rows over mismatch. A rerun of the startup deck at ff_hot with ``rusage`` took 39,493 Newton iterations for 7,158 steps of one 10 ms transient, 75% of the time in device loads. The reset block holds 323 of the channel's 377 devices, most of them the W=4 L=4 units of its current stacks, and each hold of its pump takes about 20,000 iterations. The drift run from 0.55 V at ff_hot holds four times, once at power-up and three times as the supply moves, which is the re-centring that the block is for.
+
+Three attempts, none of which reaches 30 minutes:
+
+- Steps of at most 10 us in the startup bench (``signoff sim signoff/julvane.toml startup --corner ff_hot --samples 30``) took 37.6 min of CPU against 43 min at 2 us, and samples 13 and 15 fell, rose and fell again within one step at the release, which counted as a re-fire. The bench keeps 2 us.
+- Steps of at most 100 and 200 us in the drift bench, in place of 50 us, saved 3% and 7% on the ff_hot deck, since the steps are set by the holds and not by the limit. Trapezoidal integration saved 12% on the startup deck, but it is the method that once landed on a false solution of the poly resistor model. A larger iteration limit per step changed nothing, and looser tolerances would hide the picoampere currents the channel runs on. None of these was kept.
+- At tt the drift bench's two starts, the other end of the range and 0.60 V, are the same run, and it now runs once. That saves about 1,000 s of the 15,900 s.
+
+The figure now stands in signoff/pending under ci_time. Fewer devices in the reset block's stacks, which the kit's length bins set, would be the remaining lever. Dropping mismatch samples would not count, since that would ease a row.

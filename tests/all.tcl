@@ -212,26 +212,46 @@ test post-worst {the startup figure is the worse of two runs} -setup {
     list [figure [run_post worst vocm_error_mv $path] vocm_error_mv] [figure [run_post worst vocm_error_mv $reversed] vocm_error_mv]
 } -result {11.500 11.500}
 
+test post-worst-one-run {a bench that runs once gives that run's magnitude} -setup {
+    set path [makeFile "run vocm_error_mv\n0.6 -7.25\n" one.txt]
+} -body {
+    figure [run_post worst vocm_error_mv $path] vocm_error_mv
+} -result 7.250
+
+test post-worst-no-run {a table of runs with no row fails} -setup {
+    set path [makeFile "run vocm_error_mv\n" none.txt]
+} -body {
+    run_post worst vocm_error_mv $path
+} -returnCodes error -match glob -result {*fewer than 1 rows*}
+
 # re-fires and recovery
 
-# rst samples every 0.5 ms: high from 0.5 to 2 ms, then a pulse of 1 ms at each start
-proc rst_record {pulses {height 0.6} {supply 0.6}} {
+# rst at steps + 1 samples, from a supply and a base level over time, and a pulse of 1 ms at each start
+proc pulse_record {steps step supply base pulse pulses} {
     set times {}
     set values {}
     set supplies {}
-    for {set step 0} {$step <= 100} {incr step} {
-        set time [expr {$step*0.5e-3}]
-        set value [expr {$time >= 0.5e-3 && $time < 2e-3 ? $supply : 0.0}]
+    for {set i 0} {$i <= $steps} {incr i} {
+        set time [expr {$i*$step}]
+        set level [apply $supply $time]
+        set value [apply $base $time $level]
         foreach start $pulses {
             if {$time >= $start && $time < $start + 1e-3} {
-                set value $height
+                set value [apply $pulse $level]
             }
         }
         lappend times $time
         lappend values $value
-        lappend supplies $supply
+        lappend supplies $level
     }
     list $times $values $supplies
+}
+
+# rst samples every 0.5 ms: high from 0.5 to 2 ms, then a pulse of the given height at each start
+proc rst_record {pulses {height 0.6} {supply 0.6}} {
+    pulse_record 100 0.5e-3 [list time [list return $supply]] \
+        {{time supply} {expr {$time >= 0.5e-3 && $time < 2e-3 ? $supply : 0.0}}} \
+        [list supply [list return $height]] $pulses
 }
 
 proc write_rst {name pulses} {
@@ -271,23 +291,10 @@ test refires-ramp-dip {a dip under half the supply during the ramp is no release
 
 # supply up to 0.55 V in 0.1 ms, moved to 0.65 V between 10 and 110 ms, released at 1 ms
 proc drift_record {pulses} {
-    set times {}
-    set values {}
-    set supplies {}
-    for {set step 0} {$step <= 1500} {incr step} {
-        set time [expr {$step*1e-4}]
-        set supply [expr {$time < 1e-4 ? 5500*$time : ($time < 10e-3 ? 0.55 : ($time < 110e-3 ? 0.55 + ($time - 10e-3) : 0.65))}]
-        set value [expr {$time < 1e-3 ? 2*$supply : 0}]
-        foreach start $pulses {
-            if {$time >= $start && $time < $start + 1e-3} {
-                set value $supply
-            }
-        }
-        lappend times $time
-        lappend values $value
-        lappend supplies $supply
-    }
-    list $times $values $supplies
+    pulse_record 1500 1e-4 \
+        {time {expr {$time < 1e-4 ? 5500*$time : ($time < 10e-3 ? 0.55 : ($time < 110e-3 ? 0.55 + ($time - 10e-3) : 0.65))}}} \
+        {{time supply} {expr {$time < 1e-3 ? 2*$supply : 0}}} \
+        {supply {return $supply}} $pulses
 }
 
 test refires-drift-release {a release before the supply moves up is still the release} -body {
@@ -443,7 +450,7 @@ test table-ragged {a short row fails} -body {
 
 test table-empty {a header alone fails} -body {
     run_post gain [file join $cases empty_tone.txt]
-} -returnCodes error -match glob -result {*fewer than two rows*}
+} -returnCodes error -match glob -result {*fewer than 2 rows*}
 
 test post-unknown-mode {an unknown mode fails} -body {
     run_post slope

@@ -4,7 +4,8 @@ namespace eval measure {
 
 # wrdata tables
 
-proc measure::read_table {path} {
+# a waveform needs two rows, a table of runs at least one
+proc measure::read_table {path {least 2}} {
     if {![file readable $path]} {
         error "no table at $path"
     }
@@ -31,8 +32,8 @@ proc measure::read_table {path} {
         }
         lappend rows $line
     }
-    if {[llength $rows] < 2} {
-        error "$path: fewer than two rows"
+    if {[llength $rows] < $least} {
+        error "$path: fewer than $least rows"
     }
     return [list $names $rows]
 }

@@ -59,14 +59,14 @@ proc post_thd {} {
     puts [format "thd_pct = %.4f" [measure::thd $times [measure::column $table vout] 40 $start 4]]
 }
 
-# the worse of several runs, as a magnitude
+# the worst of one or more runs, as a magnitude
 proc post_worst {} {
     global argv
     set name [lindex $argv 1]
     if {$name eq ""} {
         error "no figure named"
     }
-    set table [measure::read_table [record worst.txt 2]]
+    set table [measure::read_table [record worst.txt 2] 1]
     puts [format "%s = %.3f" $name [expr {abs([measure::worst [measure::column $table $name]])}]]
 }
 

@@ -103,11 +103,11 @@ proc nand3 {name x y a b c out} {
     device nfet MN${name}C $x [expr {$y + 420}] 0.42 1 ${name}_bc $c vss vss ""
 }
 
-proc nor2 {name x y a b out} {
-    device pfet MP${name}A $x $y 2 1 ${name}_mid $a vdd vdd ""
-    device pfet MP${name}B $x [expr {$y + 140}] 2 1 $out $b ${name}_mid vdd ""
-    device nfet MN${name}A $x [expr {$y + 280}] 0.42 1 $out $a vss vss ""
-    device nfet MN${name}B [expr {$x + 260}] [expr {$y + 280}] 0.42 1 $out $b vss vss ""
+proc nor2 {name x y a b out {pwidth 2} {nwidth 0.42} {length 1} {why ""}} {
+    device pfet MP${name}A $x $y $pwidth $length ${name}_mid $a vdd vdd $why
+    device pfet MP${name}B $x [expr {$y + 140}] $pwidth $length $out $b ${name}_mid vdd ""
+    device nfet MN${name}A $x [expr {$y + 280}] $nwidth $length $out $a vss vss ""
+    device nfet MN${name}B [expr {$x + 260}] [expr {$y + 280}] $nwidth $length $out $b vss vss ""
 }
 
 # second stage of a detector: a pmos of the mirror's size with its gate on the mirror output, against a sink
@@ -186,15 +186,9 @@ for {set i 0} {$i < 5} {incr i} {
 inverter CLK1 $x [expr {$y + 700}] ring5 clock1_n
 text "both phases are nor gates with done, because the ring runs on for up to a period after hold falls and a last rising phase lifted a pump node, which put rst back above vdd/2 for 0.5 us after the release" \
     [expr {$x + 360}] [expr {$y + 620}]
-device pfet MPPHI1D [expr {$x + 400}] [expr {$y + 700}] 8 0.5 phi1_mid done vdd vdd \
-    "two in series, each twice the width, drive 0.2 pF within a microsecond at ss_cold"
-device pfet MPPHI1 [expr {$x + 400}] [expr {$y + 840}] 8 0.5 phi1 clock1_n phi1_mid vdd ""
-device nfet MNPHI1 [expr {$x + 400}] [expr {$y + 980}] 2 0.5 phi1 clock1_n vss vss ""
-device nfet MNPHI1D [expr {$x + 660}] [expr {$y + 980}] 2 0.5 phi1 done vss vss "holds phi1 at vss once done rises"
-device pfet MPPHI2D [expr {$x + 1000}] [expr {$y + 700}] 8 0.5 phi2_mid done vdd vdd "as MPPHI1D"
-device pfet MPPHI2 [expr {$x + 1000}] [expr {$y + 840}] 8 0.5 phi2 phi1 phi2_mid vdd ""
-device nfet MNPHI2 [expr {$x + 1000}] [expr {$y + 980}] 2 0.5 phi2 phi1 vss vss ""
-device nfet MNPHI2D [expr {$x + 1260}] [expr {$y + 980}] 2 0.5 phi2 done vss vss "as MNPHI1D"
+nor2 PHI1 [expr {$x + 400}] [expr {$y + 700}] done clock1_n phi1 8 2 0.5 \
+    "two pmos of W=8 in series drive 0.2 pF within a microsecond at ss_cold, and done holds the phase at vss"
+nor2 PHI2 [expr {$x + 1000}] [expr {$y + 700}] done phi1 phi2 8 2 0.5 "as PHI1"
 
 # bootstrap
 set x 0

@@ -5,8 +5,8 @@ vdd vdd 0 pwl(0 0 100u {vdd})
 vsense vdd vcell 0
 iref vdd iref 100n
 
-* routing and the next stage's gates on vmid, routing on vcm; the reset block's and the dda's gates
-* load them through their channels and are in the channel's startup bench
+* routing and the next stage's gates load vmid, and routing loads vcm. The reset block's and the dda's
+* gates load them through their channels, which the channel's startup bench covers.
 cload vmid 0 100f
 cloadc vcm 0 100f
 
