@@ -120,6 +120,11 @@ False solutions at the taps of the well divider
 
 With steps of at most 10 us, ff_hot mismatch samples 6 and 17 of the startup bench sat with vpw at 0.80 V during the hold, above the 0.65 V supply, and at -1.86 kV after the release; the channel then fired every 3.6 ms and ended 212 mV off. The same deck of sample 17 with steps of at most 0.5, 2 and 5 us released once at 1.398 ms and ended 0.10 mV off, and the startup bench was moved to steps of at most 2 us. A whole run at 2 us still had one such sample at tt (sample 28, 134 mV), and two drift runs at ff_hot (samples 7 and 9) ended 212 mV off with five fires each. In each, one step of about 20 ns put the DDA's divider taps, which the three series units of res_xhigh_po_0p35 between vpw and vss held, at thousands of volts, where the model's resistance turns negative (records of every node of the tt sample 28 and ff_hot sample 17 decks, not kept). The lower arm of the divider is now one resistor of L = 1500, three times R1, with no tap, and the two decks that failed now run through: tt sample 28 at 2 us ends 1.10 mV off at 10 ms, and ff_hot sample 17 at 10 us, whose old divider jumped at 1.19 ms, is 0.42 mV off at 1.7 ms, where that run stopped. The startup bench keeps steps of at most 2 us.
 
+Pump charge passed to rst at the release
+----------------------------------------
+
+After the phase drivers were written with the script's nor2 procedure, the order of two equal NMOS devices in the netlist changed, and with it their mismatch draws. In the next CI run ff_hot startup sample 10 counted one re-fire: at the release rst fell to 0.04 V, rose to 0.55 V and fell again within 0.2 us. done rises over about a microsecond, so the phase gates still let the ring's last edge through, and a rising phase lifted pump2, which MPX2 passed to rst. Gating the phases with a sharpened copy of done (release, two inverters after it) moved the fault, and four of 30 ff_hot samples (3, 6, 17 and 20) now bounced. There the forced fall of the high phase pulled one pump node below vss, which turned on the other side's MPX while that pump still held its charge (rerun of the sample 3 deck with the pump nodes recorded, not kept). The pump nodes are now tied to rst, not to vss, by MNOFF1 and MNOFF2 on release, so the pump and rst empty together through MNRST and no charge is left to pass. All 30 ff_hot samples of the startup bench then release once, and rst rises by at most 16 mV after its fall in any of the 60 records (``signoff sim signoff/julvane.toml startup --corner ff_hot --samples 30``).
+
 CI time over its 30 minute target
 ---------------------------------
 

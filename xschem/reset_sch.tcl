@@ -158,6 +158,7 @@ device pfet MFILLB [expr {$x + 800}] [expr {$y + 340}] 2 0.5 ramp fire_n fillmid
 device nfet MFILLD [expr {$x + 1200}] [expr {$y + 340}] 0.42 1 fillmid fire_n vss vss \
     "holds the fill midpoint at vss when idle"
 inverter HOLD [expr {$x + 1600}] [expr {$y + 200}] done hold
+inverter RELEASE [expr {$x + 2000}] [expr {$y + 200}] hold release vdd "done sharpened by two stages, for the pump phases"
 
 # oscillator
 set x 0
@@ -184,11 +185,11 @@ for {set i 0} {$i < 5} {incr i} {
     capacitor CRING[expr {$i + 1}] [expr {$left + 300}] [expr {$y + 200}] 14 14 $out vss ""
 }
 inverter CLK1 $x [expr {$y + 700}] ring5 clock1_n
-text "both phases are nor gates with done, because the ring runs on for up to a period after hold falls and a last rising phase lifted a pump node, which put rst back above vdd/2 for 0.5 us after the release" \
+text "both phases are nor gates with release, because the ring runs on after hold falls and a last rising phase lifted a pump node, which put rst back above vdd/2 after the release. done itself rises too slowly to stop that phase at ff_hot" \
     [expr {$x + 360}] [expr {$y + 620}]
-nor2 PHI1 [expr {$x + 400}] [expr {$y + 700}] done clock1_n phi1 8 2 0.5 \
-    "two pmos of W=8 in series drive 0.2 pF within a microsecond at ss_cold, and done holds the phase at vss"
-nor2 PHI2 [expr {$x + 1000}] [expr {$y + 700}] done phi1 phi2 8 2 0.5 "as PHI1"
+nor2 PHI1 [expr {$x + 400}] [expr {$y + 700}] release clock1_n phi1 8 2 0.5 \
+    "two pmos of W=8 in series drive 0.2 pF within a microsecond at ss_cold, and release holds the phase at vss"
+nor2 PHI2 [expr {$x + 1000}] [expr {$y + 700}] release phi1 phi2 8 2 0.5 "as PHI1"
 
 # bootstrap
 set x 0
@@ -202,11 +203,11 @@ device nfet MNX1 [expr {$x + 800}] $y 1 1 vdd pump2 pump1 vss "recharges pump1 t
 device nfet MNX2 [expr {$x + 1200}] $y 1 1 vdd pump1 pump2 vss "as MNX1"
 device pfet MPX1 [expr {$x + 800}] [expr {$y + 200}] 1 1 rst pump2 pump1 rst "passes pump1 at 2 vdd to rst"
 device pfet MPX2 [expr {$x + 1200}] [expr {$y + 200}] 1 1 rst pump1 pump2 rst "as MPX1"
-device nfet MNOFF1 [expr {$x + 1600}] $y 0.42 1 pump1 done vss vss \
-    "empties the pump between holds so no junction to rst is forward biased"
-device nfet MNOFF2 [expr {$x + 1600}] [expr {$y + 200}] 0.42 1 pump2 done vss vss "as MNOFF1"
-device nfet MNRST [expr {$x + 2000}] $y 0.42 1 rst done vss vss \
-    "holds rst at vss between holds"
+device nfet MNOFF1 [expr {$x + 1600}] $y 0.42 1 pump1 release rst vss \
+    "ties pump1 to rst after a hold, so the pump empties with rst and has no charge left to pass to rst"
+device nfet MNOFF2 [expr {$x + 1600}] [expr {$y + 200}] 0.42 1 pump2 release rst vss "as MNOFF1"
+device nfet MNRST [expr {$x + 2000}] $y 0.42 1 rst release vss vss \
+    "holds rst and both pump nodes at vss between holds"
 
 # window reference pairs
 set x 0
