@@ -1,5 +1,9 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_DIR := build/layout
+LAYOUT_CELLS := ota dda core
 CELLS := ota dda bias reset pseudores
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -10,7 +14,7 @@ BENCHES := ac noise cmrr loop_dm loop_cm startup drift swing recovery gatepath p
 CROSSINGS := ff_hot_055,ss_cold_065,sf_cold_055,sf_cold_065,sf_hot_055,sf_hot_065,fs_cold_055,fs_cold_065,fs_hot_055,fs_hot_065,ss_cold_passives_low,ff_hot_passives_high
 CROSSING_RUN := signoff sim sweeps/crossings.toml startup function ac loop_cm --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 
-.PHONY: all netlists sim test unit signoff skew-table crossings reset-schematic clean
+.PHONY: all netlists layout layout-png sim test unit signoff skew-table crossings reset-schematic clean
 
 all: netlists
 
@@ -22,6 +26,17 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o build/xschem $<
 	@test -s $@
 
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+
+# one cell a run of the script
+$(LAYOUT_DIR)/%.gds: layout/core.tcl
+	@mkdir -p $(LAYOUT_DIR)
+	LAYOUT_DIR=$(LAYOUT_DIR) LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_DIR)/core.gds core doc/core_layout.png
+
 sim: netlists
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/julvane.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
@@ -30,7 +45,7 @@ sim: netlists
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

@@ -1,4 +1,5 @@
 julvane gatepath: resistance from each gate to its output at the operating point, gmin 1e-18
+.include ../spice/core.spice
 .param dv=0
 .param rsense=1e12
 .param rgate={rsense}
@@ -6,9 +7,18 @@ julvane gatepath: resistance from each gate to its output at the operating point
 vss vss 0 0
 vdd vdd vss {vdd}
 vrst rst vss 0
-vpw vpw vss 0
-vnw vnw vdd 0
-xota ga gb outa outb vpw vnw rst vdd vss ota
+vmid vmid vss {vdd/2}
+iref vdd vbn 100n
+xdiode1 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+xdiode2 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+xdiode3 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+xdiode4 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+xdiode5 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+xdiode6 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+xdiode7 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+xdiode8 vbn vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4
+* with the outputs held, the dda leaves the wells where its offset puts them, which the gates do not see
+xcore ga gb outa outb outa outb vmid vbn rst vdd vss core
 
 * outputs held at mid-supply, gates driven through the sense resistors
 vouta outa vss {vdd/2}

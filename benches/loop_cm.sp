@@ -11,11 +11,9 @@ vn sn 0 0
 xep sp inp electrode
 xen sn inn electrode
 
-* core's blocks with each output cut between the ota (x) and the dda sense input (y)
+* each output cut from the dda's sense input at the core's sense pins
 xfrontend inp inn ga gb outn outp frontend
-xota ga gb outn outp vpw vnw rst vdd 0 ota
-xdda sensea senseb vcm vbn vpw vnw vdd 0 dda
-xloads ga gb outn outp vpw vnw 0 core_loads
+xcore ga gb outn outp sensea senseb vcm vbn rst vdd 0 core
 xbias iref vbn vmid vcm vdd 0 bias
 xreset vbn outn outp vmid rst vdd 0 reset
 cloadp outp 0 2p
@@ -35,8 +33,8 @@ set wr_vecnames
 op
 let rst_op_mv = 1000*abs(v(rst))
 echo "rst_op_mv = $&rst_op_mv"
-let vpw_v = v(vpw)
-let vnw_v = v(vnw)
+let vpw_v = v(xcore.vpw)
+let vnw_v = v(xcore.vnw)
 let vocm_op_mv = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
 echo "vpw_v = $&vpw_v"
 echo "vnw_v = $&vnw_v"

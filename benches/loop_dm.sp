@@ -13,7 +13,7 @@ xen sn inn electrode
 
 * the channel's blocks with each gate net cut between the network (x) and the ota (y)
 xfrontend inp inn gxa gxb outn outp frontend
-xcore gya gyb outn outp vcm vbn rst vdd 0 core
+xcore gya gyb outn outp outn outp vcm vbn rst vdd 0 core
 xbias iref vbn vmid vcm vdd 0 bias
 xreset vbn outn outp vmid rst vdd 0 reset
 cloadp outp 0 2p

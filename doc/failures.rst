@@ -125,6 +125,16 @@ Pump charge passed to rst at the release
 
 After the phase drivers were written with the script's nor2 procedure, the order of two equal NMOS devices in the netlist changed, and with it their mismatch draws. In the next CI run ff_hot startup sample 10 counted one re-fire: at the release rst fell to 0.04 V, rose to 0.55 V and fell again within 0.2 us. done rises over about a microsecond, so the phase gates still let the ring's last edge through, and a rising phase lifted pump2, which MPX2 passed to rst. Gating the phases with a sharpened copy of done (release, two inverters after it) moved the fault, and four of 30 ff_hot samples (3, 6, 17 and 20) now bounced. There the forced fall of the high phase pulled one pump node below vss, which turned on the other side's MPX while that pump still held its charge (rerun of the sample 3 deck with the pump nodes recorded, not kept). The pump nodes are now tied to rst, not to vss, by MNOFF1 and MNOFF2 on release, so the pump and rst empty together through MNRST and no charge is left to pass. All 30 ff_hot samples of the startup bench then release once, and rst rises by at most 16 mV after its fall in any of the 60 records (``signoff sim signoff/julvane.toml startup --corner ff_hot --samples 30``).
 
+Poly resistors extracted as generic poly
+----------------------------------------
+
+The first script wrote ota.gds, dda.gds and core.gds from one run of Magic. LVS of core then found three res_generic_po where the schematic has res_xhigh_po, while the same resistors in dda.gds matched. Only the first GDS written in a run carried the urpm layer (79/20) of the resistor cells, whichever cell it was, and re-selecting the output style before each write did not bring it back. ``make layout`` now runs Magic once for each cell, and the three LVS items match.
+
+RZ drawn as a serpentine
+------------------------
+
+RZ drawn as two 27 um segments of the generator's serpentine extracted as L = 55.33 um, against 54 um in the schematic, and failed LVS, since each bend adds length. RZ is one straight segment of 54 um. R1 and R2, with many segments, extract at 502.4 and 1505.0 um, inside the 1% that LVS allows.
+
 CI time over its 30 minute target
 ---------------------------------
 

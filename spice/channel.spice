@@ -11,7 +11,7 @@ xprb gb outb pseudores
 * each half inverts, so outp comes from the half driven from inn
 .subckt channel inp inn outp outn iref vmid vdd vss
 xfrontend inp inn ga gb outn outp frontend
-xcore ga gb outn outp vcm vbn rst vdd vss core
+xcore ga gb outn outp outn outp vcm vbn rst vdd vss core
 xbias iref vbn vmid vcm vdd vss bias
 xreset vbn outn outp vmid rst vdd vss reset
 .ends

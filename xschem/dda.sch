@@ -173,9 +173,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 100 0 0 {name=CC1 model=cap_mim_m3_1 W=11
 C {lab_pin.sym} 2700 70 0 1 {name=l77 lab=zero}
 C {lab_pin.sym} 2700 130 0 1 {name=l78 lab=vnw}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 2900 100 0 0 {name=CC2 model=cap_mim_m3_2 W=118 L=118 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2900 70 0 1 {name=l79 lab=zero}
-C {lab_pin.sym} 2900 130 0 1 {name=l80 lab=vnw}
-T {CC1 and CC2 stacked on one footprint, about 56 pF in all. They set the dominant pole of the common-mode loop} 2740 160 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2900 70 0 1 {name=l79 lab=vnw}
+C {lab_pin.sym} 2900 130 0 1 {name=l80 lab=zero}
+T {CC1 and CC2 stacked on one footprint, about 56 pF in all. CC2 is turned over, so both have metal4 on zero. They set the dominant pole of the common-mode loop} 2740 160 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2700 300 0 0 {name=RZ L=54 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 270 0 1 {name=l81 lab=stage1}
 C {lab_pin.sym} 2700 330 0 1 {name=l82 lab=zero}

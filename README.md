@@ -52,6 +52,7 @@ The rows still open are listed in `signoff/pending`, which CI prints, with what 
 
 ```
 make sim     # every bench of the channel at tt, CORNER=ss_cold or ff_hot for the others
+make layout  # the drawn core into build/layout, make layout-png redraws doc/core_layout.png
 make test    # the project's own tests, then signoff run on each configuration in signoff/
 ```
 
@@ -60,7 +61,7 @@ make test    # the project's own tests, then signoff run on each configuration i
 ## Tools
 
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
-- ngspice, xschem and the SKY130 kit (sky130A under `$PDK_ROOT`, `/opt/pdk` by default), as installed on the machine image.
+- ngspice, xschem, Magic and the SKY130 kit (sky130A under `$PDK_ROOT`, `/opt/pdk` by default), as installed on the machine image. The layout picture needs the Python with KLayout's module that `$PYTHON_EXE` names.
 - Tcl 8.6 (`tclsh`, with tcltest) and GNU make, which `.ci/run` installs from Debian's packages.
 
 ## Blocks
@@ -72,10 +73,20 @@ make test    # the project's own tests, then signoff run on each configuration i
 | bias | xschem | iref vbn vmid vcm vdd vss |
 | reset | xschem | vbn outa outb vmid rst vdd vss |
 | pseudores | xschem | a b |
-| core | SPICE, `spice/core.spice` | ga gb outa outb vmid vbn rst vdd vss |
+| core | SPICE, `spice/core.spice`, drawn by `layout/core.tcl` | ga gb outa outb sensea senseb vmid vbn rst vdd vss |
 | channel | SPICE, `spice/channel.spice` | inp inn outp outn iref vmid vdd vss |
 
-The bias block has two equal-ratio dividers at mid-supply: vcm, which only the DDA's reference gates see (the core's vmid pin takes it), and vmid, which serves the reset block and is the channel's pin for the next stage. A gate that follows the outputs, such as a reset pair's, would otherwise move the loop's own reference and close a second, positive common-mode loop (see `doc/failures.rst`). The bench feeds iref (100 nA) from vdd, so it counts in the supply power. vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench). Until core is drawn, `core_loads` in `spice/core.spice` carries estimated wire and well capacitance.
+The bias block has two equal-ratio dividers at mid-supply: vcm, which only the DDA's reference gates see (the core's vmid pin takes it), and vmid, which serves the reset block and is the channel's pin for the next stage. A gate that follows the outputs, such as a reset pair's, would otherwise move the loop's own reference and close a second, positive common-mode loop (see `doc/failures.rst`). The bench feeds iref (100 nA) from vdd, so it counts in the supply power. vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench).
+
+The DDA's sense inputs are pins of the core of their own (sensea and senseb), which the channel joins to outa and outb. The loop_cm benches cut the common-mode loop there, so they run on the drawn core as well as on its schematic.
+
+## Layout
+
+![core](doc/core_layout.png)
+
+Core is drawn in Magic by `layout/core.tcl` with the kit's device generators, and `make layout` writes ota.gds, dda.gds and core.gds into build/layout, one cell a run of Magic, since a second GDS write in one run loses the urpm layer of the poly resistors. The OTA (84 x 39 um) has each inverter's NMOS and PMOS as four units of two fingers in the order A B B A A B B A, with a dummy unit at each end. The NMOS row sits in one p-well (vpw) over a deep n-well on vnw, the PMOS row in an n-well on vnw, and each reset switch in a p-well of its own on its output, over a deep n-well on vdd. The DDA (260 x 142 um) has its four sense devices as 16 units in two rows with one common centroid, in a p-well on pairwell over a deep n-well on vdd. CC1 and CC2 are stacked on one footprint as 16 units each, with metal4 on zero, and the well divider lies under them. Every cell has its own substrate ring on vss, and the devices' guard rings are their body taps.
+
+`signoff run signoff/core.toml` judges the drawn cells: DRC in the kit's KLayout deck and Magic's full rules, LVS against `build/xschem/ota.spice`, `build/xschem/dda.spice` and `spice/core.spice`, and the common-mode phase margin on the extracted core alone (`benches/core/loop_cm.sp`, the network from the kit's MIM units, 2 pF loads, vbn from a diode), 84.2 to 93.2 deg over the three corners, worst at ss_cold. Its planted fault leaves out the deep n-well under the OTA's NMOS row, which LVS then finds as vpw shorted to vss.
 
 ## Limits of the simulation
 
