@@ -55,6 +55,8 @@ proc draw_ota {} {
     set width 84.23
     set height 39.0
     set order {dummy a b b a a b b a dummy}
+    set length 2.6
+    set source [expr {$length + 0.29}]
     set pitch 6.34
     set first 20.035
     set last [expr {$first + ([llength $order] - 1) * $pitch}]
@@ -81,11 +83,11 @@ proc draw_ota {} {
         set unit [lindex $order $i]
         set x [expr {$first + $i * $pitch}]
         # 92/2.6 per side: gate area of 240 um2 for flicker noise, W/L of 35 for about 0.5 uA
-        ota_device nfet_01v8_lvt ota_mn$i $x $nmos_y w 11.5 l 2.6 nf 2 guard 0
+        ota_device nfet_01v8_lvt ota_mn$i $x $nmos_y w 11.5 l $length nf 2 guard 0
         # 138/2.6 per side: 1.5x the NMOS width centres the trip point at the tt well bias
-        ota_device pfet_01v8_lvt ota_mp$i $x $pmos_y w 17.25 l 2.6 nf 2 guard 0
+        ota_device pfet_01v8_lvt ota_mp$i $x $pmos_y w 17.25 l $length nf 2 guard 0
 
-        foreach offset {-2.89 2.89} {
+        foreach offset [list -$source $source] {
             ota_contact via1 [expr {$x + $offset}] [dict get $track vss] 0.26 0.6
             ota_contact via1 [expr {$x + $offset}] [dict get $track vdd] 0.26 0.6
         }
@@ -95,18 +97,18 @@ proc draw_ota {} {
         if {$unit eq "dummy"} {
             ota_contact via1 $x [dict get $track vss] 0.26 0.6
             ota_contact via1 $x [dict get $track vdd] 0.26 0.6
-            ota_paint m1 [expr {$x - 3.005}] [expr {$nmos_top - 0.15}] \
-                [expr {$x + 3.005}] [expr {$nmos_top + 0.39}]
-            ota_paint m1 [expr {$x - 3.005}] [expr {$pmos_bottom - 0.435}] \
-                [expr {$x + 3.005}] [expr {$pmos_bottom + 0.15}]
+            ota_paint m1 [expr {$x - $source - 0.115}] [expr {$nmos_top - 0.15}] \
+                [expr {$x + $source + 0.115}] [expr {$nmos_top + 0.39}]
+            ota_paint m1 [expr {$x - $source - 0.115}] [expr {$pmos_bottom - 0.435}] \
+                [expr {$x + $source + 0.115}] [expr {$pmos_bottom + 0.15}]
             continue
         }
         ota_contact via1 $x [dict get $track nmos_$unit] 0.26 0.6
         ota_contact via1 $x [dict get $track pmos_$unit] 0.26 0.6
-        ota_paint m1 [expr {$x - 2.725}] [expr {$nmos_top + 0.16}] \
-            [expr {$x + 2.725}] [expr {$nmos_top + 0.39}]
-        ota_paint m1 [expr {$x - 2.725}] [expr {$pmos_bottom - 0.435}] \
-            [expr {$x + 2.725}] [expr {$pmos_bottom - 0.205}]
+        ota_paint m1 [expr {$x - $source + 0.165}] [expr {$nmos_top + 0.16}] \
+            [expr {$x + $source - 0.165}] [expr {$nmos_top + 0.39}]
+        ota_paint m1 [expr {$x - $source + 0.165}] [expr {$pmos_bottom - 0.435}] \
+            [expr {$x + $source - 0.165}] [expr {$pmos_bottom - 0.205}]
         ota_paint m1 [expr {$x - 0.2}] [expr {$nmos_top + 0.16}] [expr {$x + 0.2}] [expr {$pmos_bottom - 0.205}]
         ota_contact via1 $x [dict get $track g$unit] 0.26 0.4
     }
