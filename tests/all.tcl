@@ -456,6 +456,8 @@ test post-unknown-mode {an unknown mode fails} -body {
     run_post slope
 } -returnCodes error -match glob -result {*usage*}
 
+source [file join $root tests model.tcl]
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 cleanupTests
