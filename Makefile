@@ -13,8 +13,11 @@ CORNER ?= tt
 BENCHES := ac noise cmrr loop_dm loop_cm startup drift swing recovery gatepath power function thd
 CROSSINGS := ff_hot_055,ss_cold_065,sf_cold_055,sf_cold_065,sf_hot_055,sf_hot_065,fs_cold_055,fs_cold_065,fs_hot_055,fs_hot_065,ss_cold_passives_low,ff_hot_passives_high
 CROSSING_RUN := signoff sim sweeps/crossings.toml startup function ac loop_cm --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
+PLOT_BENCHES := plot_ac plot_noise plot_loop_dm plot_loop_cm plot_startup plot_restore
+PLOT_RUN := signoff sim sweeps/plots.toml $(PLOT_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/extracted
+PLOT_SCHEMATIC_RUN := signoff sim sweeps/plots.toml plot_ac --schematic --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/schematic
 
-.PHONY: all netlists layout layout-png sim test unit signoff skew-table crossings reset-schematic clean
+.PHONY: all netlists layout layout-png sim test unit signoff skew-table crossings plots reset-schematic clean
 
 all: netlists
 
@@ -62,6 +65,12 @@ crossings: netlists
 	-$(CROSSING_RUN)
 	tclsh tools/crossings.tcl sweeps/crossings.toml build/crossings/spec/values.csv "$(CROSSING_RUN)" > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
+
+# datasheet plots into doc/plots, not part of CI; gnuplot comes from Debian (apt-get install -y gnuplot-nox)
+plots: netlists layout
+	$(PLOT_RUN)
+	$(PLOT_SCHEMATIC_RUN)
+	tclsh tools/plots.tcl build/plots/extracted build/plots/schematic doc/plots "$(PLOT_RUN)" "$(PLOT_SCHEMATIC_RUN)"
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
 source [file join $root tools crossings.tcl]
+source [file join $root tools plots.tcl]
 set cases [file join $root tests cases]
 set post [file join $root tools post.tcl]
 
@@ -433,6 +434,89 @@ test crossings-corners {corners are read in order with their passives} -setup {
 } -body {
     lmap corner [crossings::read_corners $path] {list [dict get $corner name] [dict get $corner vdd] [dict get $corner res]}
 } -result {{fs_hot_055 0.55 typical} {ss_cold_passives_low 0.55 low}}
+
+# datasheet plots
+
+test plots-record-known {the scale and the named columns come back in order} -setup {
+    set path [makeFile "time outp rst supply\n0 0.1 0.5 0.6\n5e-3 0.2 0.4 0.6\n10e-3 0.3 0.0 0.6\n" startup.txt]
+} -body {
+    plots::read_record $path {rst outp} 0 10e-3
+} -result {{0 5e-3 10e-3} {0.5 0.4 0.0} {0.1 0.2 0.3}}
+
+test plots-record-short {a record that stops at 100 kHz of 1 MHz fails} -body {
+    plots::read_record [file join $cases plots_gain_short.txt] gain_db 0.01 1e6
+} -returnCodes error -match glob -result {*ends at 1.0000000000e+05, not 1e6}
+
+test plots-record-late {a record from 10 mHz read as one from 1 mHz fails} -body {
+    plots::read_record [file join $cases plots_gain_short.txt] gain_db 0.001 1e5
+} -returnCodes error -match glob -result {*starts at 1.0000000000e-02, not 0.001}
+
+test plots-record-nan {a nan in a curve fails} -body {
+    plots::read_record [file join $cases plots_noise_nan.txt] density_nv 0.1 1e4
+} -returnCodes error -match glob -result {*not a finite number: nan}
+
+test plots-record-falling {a scale that steps back fails} -setup {
+    set path [makeFile "time rst\n0 0.5\n2e-3 0.4\n1e-3 0.3\n10e-3 0.0\n" falling.txt]
+} -body {
+    plots::read_record $path rst 0 10e-3
+} -returnCodes error -match glob -result {*does not rise at 1e-3}
+
+test plots-record-missing {a missing record fails} -body {
+    plots::read_record [file join $cases no_such_record.txt] gain_db 0.01 1e6
+} -returnCodes error -match glob -result {*no table*}
+
+test plots-record-column {a column the record lacks fails} -body {
+    plots::read_record [file join $cases plots_gain_short.txt] loop_db 0.01 1e5
+} -returnCodes error -match glob -result {*no column loop_db*}
+
+test plots-figure-known {figures as echo and as meas print them} -body {
+    set log [file join $cases plots_run.log]
+    list [plots::figure $log gain_40hz_db] [plots::figure $log f_high_pass_simulator_hz] [plots::figure $log rst_op_mv]
+} -result {1.957126e+01 1.405800e-01 6.40066E-05}
+
+test plots-figure-missing {a figure the log lacks fails} -body {
+    plots::figure [file join $cases plots_run.log] f_low_pass_hz
+} -returnCodes error -match glob -result {*no f_low_pass_hz}
+
+test plots-figure-garbled {a figure that is no number fails} -body {
+    plots::figure [file join $cases plots_run.log] vn_1hz_nv
+} -returnCodes error -match glob -result {*not a number: wide}
+
+test plots-figure-twice {a figure printed twice fails} -body {
+    plots::figure [file join $cases plots_run.log] vn_100hz_nv
+} -returnCodes error -match glob -result {*printed 2 times}
+
+test plots-corner {process, supply, temperature and passives from the deck's first line} -setup {
+    set cold [makeFile "* run at ss, 0.55 V, 0 C, res high, cap high\n.temp 0\n" cold.sp]
+    set typical [makeFile "* run at tt, 0.6 V, 27 C\n.temp 27\n" typical.sp]
+} -body {
+    list [plots::corner_text $cold] [plots::corner_text $typical]
+} -result {{ss, 0.55 V, 0 C, res high, cap high} {tt, 0.60 V, 27 C}}
+
+test plots-corner-garbled {a deck without the corner line fails} -setup {
+    set path [makeFile "julvane plot_ac\n.temp 27\n" plain.sp]
+} -body {
+    plots::corner_text $path
+} -returnCodes error -match glob -result {*no corner line*}
+
+test plots-hertz {frequencies with their prefixes} -body {
+    lmap value {136127 0.14058 2723 1.2e6 40 999.6} {plots::hertz $value}
+} -result {{136 kHz} {141 mHz} {2.72 kHz} {1.2 MHz} {40 Hz} {1 kHz}}
+
+test plots-figures {three figures with no exponent in the usual range} -body {
+    lmap value {1003.87 820.845 67.6035 3.18 0.00082326 2.5e6} {plots::figures $value}
+} -result {1004 821 67.6 3.18 0.000823 2.5e+06}
+
+test plots-script-no-runs {the script fails on empty run folders and draws nothing} -setup {
+    set runs [makeDirectory runs]
+    set output [makeDirectory pictures]
+} -body {
+    set code [catch {exec tclsh [file join $root tools plots.tcl] $runs $runs $output "make plots" "make plots"} message]
+    list $code [string match "plots: no table at *gain.txt" $message] [glob -nocomplain -directory $output *.png]
+} -cleanup {
+    removeDirectory runs
+    removeDirectory pictures
+} -result {1 1 {}}
 
 # inputs that must fail
 

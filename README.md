@@ -54,6 +54,7 @@ The rows still open are listed in `signoff/pending`, which CI prints, with what 
 make sim     # every bench of the channel at tt, CORNER=ss_cold or ff_hot for the others
 make layout  # the drawn core into build/layout, make layout-png redraws doc/core_layout.png
 make test    # the project's own tests, then signoff run on each configuration in signoff/
+make plots   # datasheet plots in doc/plots from fresh runs of sweeps/plots.toml (needs gnuplot, not part of CI)
 ```
 
 `make skew-table` rewrites `doc/skew_table.rst` from the inverter skew bench.
@@ -63,6 +64,7 @@ make test    # the project's own tests, then signoff run on each configuration i
 - `signoff`, the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice, xschem, Magic and the SKY130 kit (sky130A under `$PDK_ROOT`, `/opt/pdk` by default), as installed on the machine image. The layout picture needs the Python with KLayout's module that `$PYTHON_EXE` names.
 - Tcl 8.6 (`tclsh`, with tcltest) and GNU make, which `.ci/run` installs from Debian's packages.
+- gnuplot with its cairo terminals, for `make plots` only, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`), which CI does not install.
 
 ## Blocks
 
