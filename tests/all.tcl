@@ -526,7 +526,11 @@ test table-missing {a missing record fails} -body {
 
 test table-garbled {a field that is no number fails} -body {
     run_post loop [file join $cases garbled_loop.txt]
-} -returnCodes error -match glob -result {*not a number*}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test table-nan {a nan field fails} -body {
+    run_post loop [file join $cases nan_loop.txt]
+} -returnCodes error -match glob -result {*not a finite number: nan*}
 
 test table-ragged {a short row fails} -body {
     run_post loop [file join $cases ragged_loop.txt]

@@ -26,8 +26,8 @@ proc measure::read_table {path {least 2}} {
             error "$path: row of [llength $line] fields under [llength $names] names: $line"
         }
         foreach field $line {
-            if {![string is double -strict $field]} {
-                error "$path: not a number: $field"
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                error "$path: not a finite number: $field"
             }
         }
         lappend rows $line
