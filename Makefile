@@ -17,7 +17,10 @@ PLOT_BENCHES := plot_ac plot_noise plot_loop_dm plot_loop_cm plot_startup plot_r
 PLOT_RUN := signoff sim sweeps/plots.toml $(PLOT_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/extracted
 PLOT_SCHEMATIC_RUN := signoff sim sweeps/plots.toml plot_ac --schematic --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/schematic
 
-.PHONY: all netlists layout layout-png sim test unit signoff skew-table crossings plots reset-schematic clean
+MODEL_DIR := build/model
+MODEL_PARAMS := tests/cases/model_tt.params
+
+.PHONY: all netlists layout layout-png sim test unit model-test records signoff skew-table crossings plots reset-schematic clean
 
 all: netlists
 
@@ -52,7 +55,38 @@ signoff: netlists layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists unit signoff
+test: netlists unit model-test signoff
+
+# the band edges run on a copy with no noise and r_gate_ohm at 1e9, because the typical
+# high-pass corner near 8 mHz would take minutes of simulated time to find, and each
+# failure run must stop with a non-zero exit and its own message
+model-test:
+	@mkdir -p $(MODEL_DIR)
+	iverilog -g2012 -o $(MODEL_DIR)/tb_channel.vvp model/julvane_channel.sv model/tb_channel.sv
+	iverilog -g2012 -o $(MODEL_DIR)/gain_probe.vvp model/julvane_channel.sv model/gain_probe.sv
+	sed -e 's/^r_gate_ohm = .*/r_gate_ohm = 1e9/' -e 's/^vn_white_v = .*/vn_white_v = 0/' \
+	  -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' $(MODEL_PARAMS) > $(MODEL_DIR)/edge.params
+	vvp -n $(MODEL_DIR)/tb_channel.vvp +params=$(MODEL_PARAMS) +edge_params=$(MODEL_DIR)/edge.params
+	vvp -n $(MODEL_DIR)/gain_probe.vvp +params=$(MODEL_PARAMS) > $(MODEL_DIR)/gain_probe.txt
+	@grep -Eqx 'model_gain_db = -?[0-9]+\.[0-9]+' $(MODEL_DIR)/gain_probe.txt && test $$(wc -l < $(MODEL_DIR)/gain_probe.txt) -eq 1 \
+	  || { echo "FAIL gain_probe: not one model_gain_db line"; cat $(MODEL_DIR)/gain_probe.txt; exit 1; }
+	@echo "PASS gain_probe: $$(cat $(MODEL_DIR)/gain_probe.txt)"
+	@rm -f $(MODEL_DIR)/absent.params
+	@for case in "missing:+params=$(MODEL_DIR)/absent.params:cannot open parameter file" \
+	             "garbled:+params=tests/cases/model_garbled.params:is not name = value" \
+	             "nan_input:+params=$(MODEL_PARAMS) +nan_input:output is not a number"; do \
+	  name=$${case%%:*}; rest=$${case#*:}; arguments=$${rest%%:*}; message=$${rest#*:}; \
+	  if vvp -n $(MODEL_DIR)/tb_channel.vvp $$arguments +edge_params=$(MODEL_DIR)/edge.params > $(MODEL_DIR)/$$name.log 2>&1; then \
+	    echo "FAIL $$name: the run passed"; exit 1; \
+	  fi; \
+	  grep -q "$$message" $(MODEL_DIR)/$$name.log || { echo "FAIL $$name: no \"$$message\""; cat $(MODEL_DIR)/$$name.log; exit 1; }; \
+	  echo "PASS $$name: the run stopped with \"$$message\""; \
+	done
+
+records:
+	@test -n "$(PARAMS)" -a -n "$(RUN)" || { echo "usage: make records PARAMS=FILE RUN='the run that wrote it'"; exit 1; }
+	@mkdir -p build
+	tclsh tools/records.tcl $(PARAMS) "$(RUN)" build/records.rst
 
 reset-schematic:
 	tclsh xschem/reset_sch.tcl xschem

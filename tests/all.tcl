@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
 source [file join $root tools crossings.tcl]
 source [file join $root tools plots.tcl]
+source [file join $root tools records.tcl]
 set cases [file join $root tests cases]
 set post [file join $root tools post.tcl]
 
@@ -517,6 +518,123 @@ test plots-script-no-runs {the script fails on empty run folders and draws nothi
     removeDirectory runs
     removeDirectory pictures
 } -result {1 1 {}}
+# band rms
+
+# 4 kHz for 10 s: an offset, one tone inside 1 to 200 Hz and two outside
+proc band_record {inside {outside 1.0} {noise 0.0}} {
+    expr {srand(7)}
+    set times {}
+    set values {}
+    for {set step 0} {$step < 40000} {incr step} {
+        set time [expr {$step/4000.0}]
+        lappend times $time
+        lappend values [expr {0.3 + $inside*sin(2*[pi]*50.3*$time)
+            + $outside*(sin(2*[pi]*230*$time) + sin(2*[pi]*600*$time))
+            + $noise*sqrt(3)*(2*rand() - 1)}]
+    }
+    list $times $values
+}
+
+test band-rms-tone {a 1 V tone at 50.3 Hz reads 0.7071 V beside tones at 230 and 600 Hz} -body {
+    format %.4f [measure::band_rms {*}[band_record 1.0] 1 200 8192]
+} -result 0.7071
+
+test band-rms-double {twice the tone reads twice the rms} -body {
+    format %.4f [measure::band_rms {*}[band_record 2.0] 1 200 8192]
+} -result 1.4142
+
+test band-rms-white {unit-variance white noise at 4 kHz reads sqrt(199/2000) within 3%} -body {
+    set rms [measure::band_rms {*}[band_record 0.0 0.0 1.0] 1 200 8192]
+    expr {abs($rms/sqrt(199/2000.0) - 1) < 0.03}
+} -result 1
+
+test band-rms-swapped {a band given high edge first fails} -body {
+    measure::band_rms {*}[band_record 1.0] 200 1 8192
+} -returnCodes error -match glob -result {*no band*}
+
+test band-rms-short {a record shorter than a segment fails} -body {
+    measure::band_rms {0 1e-3 2e-3} {0 1 0} 1 200 16
+} -returnCodes error -match glob -result {*shorter than a segment*}
+
+test band-rms-uneven {uneven sampling fails} -body {
+    lassign [band_record 1.0] times values
+    lset times 100 [expr {[lindex $times 100] + 1e-4}]
+    measure::band_rms $times $values 1 200 8192
+} -returnCodes error -match glob -result {*uneven sampling*}
+
+test band-rms-nyquist {a band past half the sample rate fails} -body {
+    measure::band_rms {*}[band_record 1.0] 1 3000 8192
+} -returnCodes error -match glob -result {*above half the sample rate*}
+
+test fft-impulse {a unit impulse at sample 1 of 8 turns by 45 degrees a bin} -body {
+    lassign [measure::fft {0 1 0 0 0 0 0 0} {0 0 0 0 0 0 0 0}] re im
+    list [format %.4f [lindex $re 1]] [format %.4f [lindex $im 1]] [format %.4f [lindex $re 4]]
+} -result {0.7071 -0.7071 -1.0000}
+
+test fft-length {a length that is no power of 2 fails} -body {
+    measure::fft {1 2 3} {0 0 0}
+} -returnCodes error -match glob -result {*not a power of 2*}
+
+# transitions
+
+test transitions-known {a pulse from 2 to 4 ms rises and falls once} -body {
+    measure::transitions {0 1e-3 2e-3 3e-3 4e-3 5e-3} {1 0 1 1 0 0} 0.5
+} -result {{1e-3 0} {2e-3 1} {4e-3 0}}
+
+test transitions-level {a 0.4 V line crosses 0.3 V and not 0.5 V} -body {
+    list [measure::transitions {0 1 2} {0 0.4 0} 0.3] [measure::transitions {0 1 2} {0 0.4 0} 0.5]
+} -result {{{1 1} {2 0}} {}}
+
+test transitions-empty {one sample fails} -body {
+    measure::transitions {0} {1} 0.5
+} -returnCodes error -match glob -result {*two or more*}
+
+# model records
+
+test records-params {the typed parameters read back, with their noise densities} -body {
+    set params [records::read_params [file join $cases model_tt.params]]
+    list [dict get $params vn_white_v] [dict get $params vn_flicker_v] [dict size $params]
+} -result {60e-9 1.2e-6 23}
+
+test records-garbled {a value in the wrong units fails} -body {
+    records::read_params [file join $cases model_garbled.params]
+} -returnCodes error -match glob -result {*not name = value: cload_f = 2 pF}
+
+test records-missing {a missing parameter file fails} -body {
+    records::read_params [file join $cases no_such.params]
+} -returnCodes error -match glob -result {*no parameter file*}
+
+test records-quiet {the quiet copy has both densities at zero and the rest unchanged} -setup {
+    set target [makeFile {} quiet.params]
+} -body {
+    set params [records::read_params [records::quiet_copy [file join $cases model_tt.params] $target]]
+    list [dict get $params vn_white_v] [dict get $params vn_flicker_v] [dict get $params cin_f] [dict size $params]
+} -result {0 0 22e-12 23}
+
+test records-quiet-missing {a file without the noise densities fails} -setup {
+    set source [makeFile "vdd_v = 0.6\nvn_white_v = 1e-9\n" partial.params]
+    set target [makeFile {} quiet.params]
+} -body {
+    records::quiet_copy $source $target
+} -returnCodes error -match glob -result {*1 of the two noise densities*}
+
+test records-document {the section names its parameters and run, and refers the noise through the 1 mVpp gain} -body {
+    set text [records::document [file join $cases model_tt.params] "the tt block benches" \
+        {{0.5 20.0 0.01 0.02 0 0 0.0224} {1 20.0 0.01 0.02 0 0 0.0224}} 30e-6 \
+        {{0.00205} {0.00405} 0.00207 0.00406}]
+    list [string match "*generated by tools/records.tcl*model_tt.params*the tt block benches*" $text] \
+        [string match "*from the record\n     - 3.000 uVrms*" $text] \
+        [string match "*rst fires\n     - 2.050 ms*" $text] \
+        [string match "*with rst low\n     - 4.060 ms*" $text]
+} -result {1 1 1 1}
+
+test records-no-reference {distortion rows without 1 mVpp fail} -body {
+    records::document [file join $cases model_tt.params] run {{5 20.0 0 0 0 0 0}} 30e-6 {{} {} 0 0}
+} -returnCodes error -match glob -result {*no 1 mVpp row*}
+
+test records-no-run {a run with no name fails} -body {
+    exec tclsh [file join $root tools records.tcl] [file join $cases model_tt.params] " " [file join [temporaryDirectory] records.rst]
+} -returnCodes error -match glob -result {*no run named*}
 
 # inputs that must fail
 

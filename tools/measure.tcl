@@ -253,3 +253,142 @@ proc measure::recovery {times outp outn supplies step {margin 0.1} {differential
     }
     expr {$entered - $step}
 }
+
+# times at which a line passes a level, as {time 1} rising and {time 0} falling,
+# each at the first sample beyond the level
+proc measure::transitions {times values level} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "a line needs two or more samples"
+    }
+    set result {}
+    set last [expr {[lindex $values 0] > $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set high [expr {$value > $level}]
+        if {$high != $last} {
+            lappend result [list $time $high]
+        }
+        set last $high
+    }
+    return $result
+}
+
+# radix-2 transform of a power-of-2 record, as lists of real and imaginary parts
+proc measure::fft {re im} {
+    set size [llength $re]
+    set bits 0
+    while {(1 << $bits) < $size} {
+        incr bits
+    }
+    if {(1 << $bits) != $size} {
+        error "transform length $size is not a power of 2"
+    }
+
+    # bit-reversed order
+    for {set index 0; set reverse 0} {$index < $size} {incr index} {
+        if {$index < $reverse} {
+            set swap [lindex $re $index]
+            lset re $index [lindex $re $reverse]
+            lset re $reverse $swap
+            set swap [lindex $im $index]
+            lset im $index [lindex $im $reverse]
+            lset im $reverse $swap
+        }
+        set bit [expr {$size >> 1}]
+        while {$bit > 0 && ($reverse & $bit)} {
+            set reverse [expr {$reverse ^ $bit}]
+            set bit [expr {$bit >> 1}]
+        }
+        set reverse [expr {$reverse | $bit}]
+    }
+
+    # butterflies
+    for {set span 1} {$span < $size} {set span [expr {2*$span}]} {
+        set angle [expr {-acos(-1)/$span}]
+        for {set offset 0} {$offset < $span} {incr offset} {
+            set wr [expr {cos($angle*$offset)}]
+            set wi [expr {sin($angle*$offset)}]
+            for {set top $offset} {$top < $size} {incr top [expr {2*$span}]} {
+                set bottom [expr {$top + $span}]
+                set br [lindex $re $bottom]
+                set bi [lindex $im $bottom]
+                set tr [expr {$wr*$br - $wi*$bi}]
+                set ti [expr {$wr*$bi + $wi*$br}]
+                set ar [lindex $re $top]
+                set ai [lindex $im $top]
+                lset re $bottom [expr {$ar - $tr}]
+                lset im $bottom [expr {$ai - $ti}]
+                lset re $top [expr {$ar + $tr}]
+                lset im $top [expr {$ai + $ti}]
+            }
+        }
+    }
+    list $re $im
+}
+
+# rms within a band from the average of Hann-windowed periodograms of half-overlapped
+# segments of SEGMENT samples (a power of 2); a bin across a band edge counts by its share inside
+proc measure::band_rms {times values low high segment} {
+    set count [llength $values]
+    if {[llength $times] != $count} {
+        error "[llength $times] times for $count values"
+    }
+    if {!($low >= 0 && $high > $low)} {
+        error "no band from $low to $high Hz"
+    }
+    if {$segment < 16 || ($segment & ($segment - 1))} {
+        error "segment of $segment samples is not a power of 2 from 16"
+    }
+    if {$count < $segment} {
+        error "record of $count samples is shorter than a segment of $segment"
+    }
+    set interval [expr {([lindex $times end] - [lindex $times 0])/($count - 1)}]
+    if {!($interval > 0)} {
+        error "times do not increase"
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        set gap [expr {[lindex $times $index] - [lindex $times $index-1]}]
+        if {abs($gap - $interval) > 1e-4*$interval} {
+            error [format "uneven sampling at %.6g s" [lindex $times $index]]
+        }
+    }
+    set rate [expr {1.0/$interval}]
+    if {$high > $rate/2} {
+        error [format "band edge %.6g Hz is above half the sample rate of %.6g Hz" $high $rate]
+    }
+
+    set window {}
+    set weight 0.0
+    for {set index 0} {$index < $segment} {incr index} {
+        set value [expr {0.5 - 0.5*cos(2*acos(-1)*$index/$segment)}]
+        lappend window $value
+        set weight [expr {$weight + $value*$value}]
+    }
+    set zeros [lrepeat $segment 0.0]
+
+    set sums [lrepeat [expr {$segment/2}] 0.0]
+    set segments 0
+    for {set start 0} {$start + $segment <= $count} {incr start [expr {$segment/2}]} {
+        set piece [lrange $values $start [expr {$start + $segment - 1}]]
+        set mean [expr {[tcl::mathop::+ {*}$piece]/$segment}]
+        set windowed {}
+        foreach value $piece factor $window {
+            lappend windowed [expr {($value - $mean)*$factor}]
+        }
+        lassign [fft $windowed $zeros] re im
+        for {set bin 1} {$bin < $segment/2} {incr bin} {
+            lset sums $bin [expr {[lindex $sums $bin] + [lindex $re $bin]**2 + [lindex $im $bin]**2}]
+        }
+        incr segments
+    }
+
+    set resolution [expr {$rate/$segment}]
+    set power 0.0
+    for {set bin 1} {$bin < $segment/2} {incr bin} {
+        set centre [expr {$bin*$resolution}]
+        set share [expr {(min($centre + $resolution/2, $high) - max($centre - $resolution/2, $low))/$resolution}]
+        if {$share <= 0} continue
+        set density [expr {2.0*[lindex $sums $bin]/($segments*$rate*$weight)}]
+        set power [expr {$power + $density*$resolution*min($share, 1.0)}]
+    }
+    expr {sqrt($power)}
+}

@@ -51,10 +51,12 @@ The rows still open are listed in `signoff/pending`, which CI prints, with what 
 ## Commands
 
 ```
-make sim     # every bench of the channel at tt, CORNER=ss_cold or ff_hot for the others
-make layout  # the drawn core into build/layout, make layout-png redraws doc/core_layout.png
-make test    # the project's own tests, then signoff run on each configuration in signoff/
-make plots   # datasheet plots in doc/plots from fresh runs of sweeps/plots.toml (needs gnuplot, not part of CI)
+make sim                           # every bench of the channel at tt, CORNER=ss_cold or ff_hot for the others
+make layout                        # the drawn core into build/layout, make layout-png redraws doc/core_layout.png
+make test                          # the project's own tests, then signoff run on each configuration in signoff/
+make model-test                    # the model's testbench and its failure runs, part of make test
+make records PARAMS=FILE RUN=TEXT  # the model's long records into build/records.rst
+make plots                         # datasheet plots in doc/plots from fresh runs of sweeps/plots.toml, not part of CI
 ```
 
 `make skew-table` rewrites `doc/skew_table.rst` from the inverter skew bench.
@@ -65,6 +67,7 @@ make plots   # datasheet plots in doc/plots from fresh runs of sweeps/plots.toml
 - ngspice, xschem, Magic and the SKY130 kit (sky130A under `$PDK_ROOT`, `/opt/pdk` by default), as installed on the machine image. The layout picture needs the Python with KLayout's module that `$PYTHON_EXE` names.
 - Tcl 8.6 (`tclsh`, with tcltest) and GNU make, which `.ci/run` installs from Debian's packages.
 - gnuplot with its cairo terminals, for `make plots` only, from Debian's gnuplot-nox package (`apt-get install -y gnuplot-nox`), which CI does not install.
+- Icarus Verilog 13 (`iverilog -g2012`, `vvp`) for the model, as installed on the machine image.
 
 ## Blocks
 
@@ -89,6 +92,42 @@ The DDA's sense inputs are pins of the core of their own (sensea and senseb), wh
 Core is drawn in Magic by `layout/core.tcl` with the kit's device generators, and `make layout` writes ota.gds, dda.gds and core.gds into build/layout, one cell a run of Magic, since a second GDS write in one run loses the urpm layer of the poly resistors. The OTA (84 x 39 um) has each inverter's NMOS and PMOS as four units of two fingers in the order A B B A A B B A, with a dummy unit at each end. The NMOS row sits in one p-well (vpw) over a deep n-well on vnw, the PMOS row in an n-well on vnw, and each reset switch in a p-well of its own on its output, over a deep n-well on vdd. The DDA (260 x 142 um) has its four sense devices as 16 units in two rows with one common centroid, in a p-well on pairwell over a deep n-well on vdd. CC1 and CC2 are stacked on one footprint as 16 units each, with metal4 on zero, and the well divider lies under them. Every cell has its own substrate ring on vss, and the devices' guard rings are their body taps.
 
 `signoff run signoff/core.toml` judges the drawn cells: DRC in the kit's KLayout deck and Magic's full rules, LVS against `build/xschem/ota.spice`, `build/xschem/dda.spice` and `spice/core.spice`, and the common-mode phase margin on the extracted core alone (`benches/core/loop_cm.sp`, the network from the kit's MIM units, 2 pF loads, vbn from a diode), 84.2 to 93.2 deg over the three corners, worst at ss_cold. Its planted fault leaves out the deep n-well under the OTA's NMOS row, which LVS then finds as vpw shorted to vss.
+
+## Model
+
+`model/julvane_channel.sv` is a real-number SystemVerilog model of one channel for Icarus. Each half is written as its circuit: the source drives the pad through the electrode (Re in parallel with Ce), the pad drives the gate through Cin, and the gate has Cfe = Cf + Cgd and the gate-path resistance to its output and Cp to ground. The output node has Cout + Cload to ground and is driven by the inverter's current (gm/a0)(F(vg) - vo), where F is the static transfer curve with slope -a0 at the trip point and tanh ends at vout_min_v and vout_max_v. The small-signal output equation is then C dvo/dt = -gm vg - vo/ro with ro = a0/gm, which gives the midband gain (Cin/Cfe)/(1 + 1/(a0 beta)) with beta = Cfe/(Cin + Cfe + Cp), the high-pass pole of the gate path and Cfe, and the low-pass pole of the closed loop. Each half inverts, so outp comes from the half driven from inn. The nodes advance in fixed steps of 1 us by the trapezoidal rule, with F linearised at the start of each step.
+
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| inp, inn | input | real | electrode sources, V, ahead of the electrode model |
+| vdd | input | real | supply, V |
+| outp, outn | output | real | channel outputs, V |
+| rst | output | logic | reset of the gates, high during a hold |
+
+The parameters come from the file that the plusarg `+params=FILE` names, one `name = value` line each in SI units, with `#` starting a comment line. Every name below must be given exactly once. A missing file, a missing, repeated or unknown name, a value that is not a plain number, and a value out of range stop the run with `$fatal`, as does an output that is not a number or unknown.
+
+| Name | Meaning |
+|---|---|
+| vdd_v, vocm_v | supply, and the output common mode that the loop holds (vmid at the corner) |
+| cin_f, cf_f | input and feedback capacitor of one half |
+| cp_f, cgd_f | gate capacitance to AC ground, and gate to output of one inverter |
+| a0, gm_s | inverter gain magnitude at 40 Hz, and its transconductance |
+| cout_f, cload_f | inverter's own output capacitance, and the load per output |
+| r_gate_ohm | gate-to-output resistance, at gmin 1e-18 |
+| r_electrode_ohm, c_electrode_f | electrode model |
+| vout_min_v, vout_max_v | ends of the inverter's transfer curve |
+| vn_white_v, vn_flicker_v | differential input-referred noise, density squared vn_white_v^2 + vn_flicker_v^2/f |
+| t_hold_s, t_restore_s | reset hold, and how long a trigger must persist |
+| v_restore_v, v_rail_v, v_refire_v | differential overload, rail margin and common-mode window |
+| seed | noise seed, an integer |
+
+The divider and the transfer curve scale with the supply. rst is high until the supply reaches 90% of vdd_v and for t_hold_s after that, and while it is high each gate is held at its output and both outputs at the common mode. After the release, rst fires again for t_hold_s when the differential output exceeds v_restore_v or either output is within v_rail_v of a rail, or when the output common mode is more than v_refire_v from vocm, each for t_restore_s without a break. After a fire by the common mode, that trigger is locked out until the common mode has been inside the window once. The wells are an integrator that moves both trip points within the supply and crosses over at a third of the differential closed-loop bandwidth. The output cannot leave the range of the transfer curve. The input-referred noise is added differentially at the pins behind the electrode model, as white draws and a bank of 14 first-order sections from 10 mHz up, two a decade, drawn from the seed about every 16 us and held. There is no noise when both densities are zero.
+
+`model/gain_probe.sv` prints `model_gain_db`, the gain of a 2 mVpp differential tone at 40 Hz read over four periods after two, for the model bench. `make model-test` runs `model/tb_channel.sv` on `tests/cases/model_tt.params`, which prints a PASS or FAIL line per check and stops with `$fatal` on any failure. It checks the release after the supply ramp, the common mode at vocm_v at rest, after a 40 Hz tone and 2 ms after a 20 mV common-mode electrode step, the 40 Hz gain and phase against the closed form of the model's equations within 0.02 dB and 0.2 degrees, both -3 dB points within 3% of the closed form, clipping of a 1 Vpp 400 Hz input inside the transfer curve's range with the gain below a quarter of its small-signal value, and the fire and the return to the linear range after a 300 mV differential electrode step (within 0.2 ms of t_restore_s, and from t_restore_s + t_hold_s to 0.5 ms after). The band edges run on a second channel with a copy of the parameters that has no noise and r_gate_ohm at 1e9, because the typical high-pass corner near 8 mHz has a period of two minutes. The target then requires a missing parameter file, `tests/cases/model_garbled.params` and a not-a-number input to stop the model with a non-zero exit.
+
+`make records PARAMS=FILE RUN=TEXT` runs the long records on the model and writes `build/records.rst`, which names the parameter file and the run that wrote it. It holds the gain and harmonics 2 to 5 at 40 Hz for 0.5 to 20 mVpp (with the noise densities at zero), the input-referred noise from 1 to 200 Hz estimated from a 10 s record, and the rst fires and the return to the linear range after a 300 mV electrode step. It takes about two minutes.
+
+The inverter's current saturates with F, at (gm/a0)(vout_max_v - vocm_v), so the model slews where a transistor inverter in weak inversion would not. Near the low-pass corner the gate carries about a tenth of the output, and the edge checks therefore use tones of 0.1 mV. At the release the model puts the common mode at vocm exactly, so the lockout clears on the first step after a fire, and a common mode that the wells cannot hold reaches a rail and trips the overload at the same time. The testbench does not isolate the common-mode trigger or the lockout.
 
 ## Limits of the simulation
 
