@@ -71,6 +71,12 @@ model-test:
 	@grep -Eqx 'model_gain_db = -?[0-9]+\.[0-9]+' $(MODEL_DIR)/gain_probe.txt && test $$(wc -l < $(MODEL_DIR)/gain_probe.txt) -eq 1 \
 	  || { echo "FAIL gain_probe: not one model_gain_db line"; cat $(MODEL_DIR)/gain_probe.txt; exit 1; }
 	@echo "PASS gain_probe: $$(cat $(MODEL_DIR)/gain_probe.txt)"
+	@# 19.599 dB is the nodal solution of the same parameters at 40 Hz
+	vvp -n $(MODEL_DIR)/gain_probe.vvp +params=tests/cases/model_fast.params > $(MODEL_DIR)/gain_fast.txt
+	@awk '$$1 == "model_gain_db" { found = 1; error = $$3 - 19.599; if (error < 0) error = -error } \
+	  END { exit !(found && error < 0.02) }' $(MODEL_DIR)/gain_fast.txt \
+	  || { echo "FAIL gain_fast: not within 0.02 dB of 19.599"; cat $(MODEL_DIR)/gain_fast.txt; exit 1; }
+	@echo "PASS gain_fast: $$(cat $(MODEL_DIR)/gain_fast.txt)"
 	@rm -f $(MODEL_DIR)/absent.params
 	@for case in "missing:+params=$(MODEL_DIR)/absent.params:cannot open parameter file" \
 	             "garbled:+params=tests/cases/model_garbled.params:is not name = value" \

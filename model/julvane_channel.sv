@@ -167,6 +167,12 @@ module julvane_channel #(
     // the well loop crosses over at a third of the closed-loop bandwidth gm (beta + 1/a0) / load
     well_rate = gm_s * (beta + 1.0 / a0) * (beta + 1.0 / a0) / (3.0 * load);
 
+    // The well update is explicit and the output moves by 1/beta for each volt of trip point,
+    // so a fast corner (ff_hot, gm near 270 uS) would overshoot within one step. The rate is
+    // held to a fifth of a step's worth, which only slows the stand-in loop.
+    if (well_rate * STEP_S / beta > 0.2)
+      well_rate = 0.2 * beta / STEP_S;
+
     // fixed part of the step matrix, first row already eliminated
     half_step = 0.5 * STEP_S;
     g_electrode = 1.0 / r_electrode_ohm;
