@@ -147,3 +147,8 @@ Three attempts, none of which reaches 30 minutes:
 - At tt the drift bench's two starts, the other end of the range and 0.60 V, are the same run, and it now runs once. That saves about 1,000 s of the 15,900 s.
 
 The figure now stands in signoff/pending under ci_time. Fewer devices in the reset block's stacks, which the kit's length bins set, would be the remaining lever. Dropping mismatch samples would not count, since that would ease a row.
+
+Model well loop at the fast corner
+----------------------------------
+
+The model's first gain probe ran at tt and ss_cold but stopped at ff_hot with a reset during the tone, where the model bench had measured gm at 266.5 uS. The model moves the trip point through the wells by an explicit update once a step, with a rate set at a third of the closed-loop bandwidth. At ff_hot that rate times the 1 us step, times the 1/beta by which a trip-point shift reaches the outputs, came to about 3 per step, so the common mode rang up until an output reached a rail and the overload fired. The rate is now held to 0.2 beta per step, which only slows the stand-in loop at fast corners, and the probe gives 19.596 dB at ff_hot against 19.595 dB on the extracted channel (``signoff sim signoff/julvane.toml model --corner tt,ss_cold,ff_hot`` on commit 7ba2ebe). ``make model-test`` runs the probe on a fast-corner set (``tests/cases/model_fast.params``) and requires it within 0.02 dB of the nodal solution of the same parameters.
