@@ -6,7 +6,8 @@ julvane drift: output common mode after the supply moves across its range, once 
 * start at another supply, then move to the corner's supply between 10 and 110 ms
 .param start=0.6
 vdd vdd 0 pwl(0 0 100u {start} 10m {start} 110m {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref pwl(0 0 100u 100n)
 
 vp sp 0 0
 vn sn 0 0

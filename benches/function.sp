@@ -4,7 +4,8 @@ julvane function: 40 Hz gain of the whole channel from power-up, 2 mVpp differen
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref pwl(0 0 100u 100n)
 
 vp sp 0 sin(0 0.5m 40)
 vn sn 0 sin(0 0.5m 40 0 0 180)

@@ -4,7 +4,8 @@ julvane power: supply power averaged over 10 ms once settled, iref included
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref pwl(0 0 100u 100n)
 
 vp sp 0 0
 vn sn 0 0

@@ -4,7 +4,8 @@ julvane recovery: time back to the linear range after a 300 mV differential elec
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref pwl(0 0 100u 100n)
 
 * electrode pop at 20 ms
 vp sp 0 pwl(0 0 20m 0 20.01m 0.15)

@@ -4,7 +4,9 @@ julvane startup: output common mode 10 ms after a 100 us supply ramp, electrodes
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* the reference ramps with the supply, since an ideal 100 nA at zero supply let the operating point
+* at t=0 land on a false state with vbn at -0.58 V (ss_cold, mismatch sample 22)
+iref vdd iref pwl(0 0 100u 100n)
 
 vp sp 0 {vdd}
 vn sn 0 {vdd}

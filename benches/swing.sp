@@ -5,7 +5,8 @@ julvane swing: output common mode with 134 mV of differential output
 
 .param step=0.014
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* the reference ramps with the supply, as in the startup bench
+iref vdd iref dc 100n pwl(0 0 100u 100n)
 
 * electrode step at 30 ms, sized from the 40 Hz gain
 vp sp 0 dc 0 ac 0.5 pwl(0 0 30m 0 30.1m {step/2})

@@ -4,7 +4,8 @@ julvane thd: distortion of the whole channel for 5 mVpp differential at 40 Hz
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref pwl(0 0 100u 100n)
 
 vp sp 0 sin(0 1.25m 40)
 vn sn 0 sin(0 1.25m 40 0 0 180)

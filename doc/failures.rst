@@ -152,3 +152,8 @@ Model well loop at the fast corner
 ----------------------------------
 
 The model's first gain probe ran at tt and ss_cold but stopped at ff_hot with a reset during the tone, where the model bench had measured gm at 266.5 uS. The model moves the trip point through the wells by an explicit update once a step, with a rate set at a third of the closed-loop bandwidth. At ff_hot that rate times the 1 us step, times the 1/beta by which a trip-point shift reaches the outputs, came to about 3 per step, so the common mode rang up until an output reached a rail and the overload fired. The rate is now held to 0.2 beta per step, which only slows the stand-in loop at fast corners, and the probe gives 19.596 dB at ff_hot against 19.595 dB on the extracted channel (``signoff sim signoff/julvane.toml model --corner tt,ss_cold,ff_hot`` on commit 7ba2ebe). ``make model-test`` runs the probe on a fast-corner set (``tests/cases/model_fast.params``) and requires it within 0.02 dB of the nodal solution of the same parameters.
+
+False operating point at zero supply
+------------------------------------
+
+The first signoff run on the extracted core (``signoff run signoff/julvane.toml`` on commit 8442eb6) read 102 mV of common-mode error at 10 ms in ss_cold mismatch sample 22 of the startup bench, with rst stuck at 0.515 V and never released. A rerun of that deck with every node of the reset block recorded showed vbn at -0.58 V at t=0. The benches fed iref as an ideal 100 nA from vdd, which is at 0 V at t=0, and with gmin at 1e-18 the operating point landed on a false solution in which vbn sat below vss. vbn carries the gates of every current unit in the reset block, so it took 120 us to recharge from 100 nA, and in that time the timer's comparator, with no tail current, raised done while vmid was still low, released the reset once and then left rst at vdd with the pump and the timer stopped. The same deck without the project's start-up file (no hsa compatibility mode) found vbn at 0.365 V and released at 2.50 ms. Every bench that starts from a supply ramp now ramps iref with the supply, from 0 to 100 nA over the same 100 us, so the operating point at t=0 has no source at all and only the all-zero solution.

@@ -2,7 +2,8 @@ julvane model: power-on hold of the reset block after a 100 us supply ramp
 .include ../../spice/core.spice
 
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref dc 100n pwl(0 0 100u 100n)
 xbias iref vbn vmid vcm vdd 0 bias
 
 * outputs held at vmid, inside the re-fire window, so only the power-on timer acts

@@ -4,7 +4,8 @@ julvane plot_restore: outputs and rst through a 300 mV differential electrode st
 .include ../fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref pwl(0 0 100u 100n)
 
 vp sp 0 pwl(0 0 20m 0 20.01m 0.15)
 vn sn 0 pwl(0 0 20m 0 20.01m -0.15)

@@ -4,7 +4,8 @@ julvane plot_startup: outputs, common mode and rst over 10 ms from a 100 us supp
 .include ../fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
-iref vdd iref 100n
+* reference ramps with the supply, as in the startup bench
+iref vdd iref pwl(0 0 100u 100n)
 
 vp sp 0 0
 vn sn 0 0

@@ -1,0 +1,428 @@
+Julvane ECG front-end channel
+=============================
+
+Julvane is one differential ECG channel for a wearable patch that runs straight from a single solar cell. It amplifies the electrode voltage by 19.6 dB from below 1 Hz to beyond 9 kHz, at 0.55 to 0.65 V and 0 to 70 C, on SKY130, and draws 2.4 uA at 0.60 V and 27 C with its 100 nA reference counted.
+
+Each half is an inverter of LVT devices with a 22 pF MIM input capacitor and a 2 pF MIM feedback capacitor, so the midband gain is Cin/Cf reduced by the inverter's finite gain. Pseudo-resistors across Cf set the inverter at its trip point. A DDA compares the mean of the two outputs with mid-supply and moves both trip points through the wells, the NMOS p-well (over deep n-well) and the PMOS n-well driven in phase. A power-on timer holds a switch from each gate to its output for 1 to 3 ms after the supply ramp, and fires again after an overload or a lost common mode.
+
+.. code-block:: text
+
+          electrode                        channel
+   inp --[1M || 4.7n]--+--| Cin 22p |--+--ga--[inverter a]--+-- outn --+-- 2 pF
+                       |               +--| Cf 2p |---------+          |
+                       |               +--[pseudores]-------+          |
+                       |               +--[reset switch]----+          |
+   inn --[1M || 4.7n]--+--| Cin 22p |--+--gb--[inverter b]--+-- outp --+-- 2 pF
+                                       (same feedback network)         |
+                          vpw (p-wells), vnw (n-wells) ^               |
+                         vcm --> [ dda: (outp+outn)/2 against vcm ] <-+
+   iref --> [ bias: mirror -> vbn, dividers -> vmid, vcm ]   [ reset: rst after power-up or a lost common mode ]
+
+.. image:: core_layout.png
+   :alt: layout of core, the OTA at the left and the DDA at the right
+
+The core (the two inverters with their reset switches, and the DDA) is drawn in common centroid and occupies 50,552 um2.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - electrode inputs, AC coupled through Cin, any DC level within the supply
+   * - outp, outn
+     - output
+     - differential output around vdd/2, outp from the half driven by inn
+   * - iref
+     - input
+     - 100 nA reference current, sunk by the channel from a source on vdd
+   * - vmid
+     - output
+     - mid-supply for the next stage, gate loads only
+   * - vdd, vss
+     - supply
+     - 0.55 to 0.65 V, and ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply vdd
+     - 0.55 V
+     - 0.60 V
+     - 0.65 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - iref, from vdd
+     -
+     - 100 nA
+     -
+   * - Electrode on each input
+     -
+     - 1 Mohm in parallel with 4.7 nF
+     -
+   * - Load on each output
+     -
+     - 2 pF
+     -
+   * - Supply ramp at power-up
+     -
+     - 100 us
+     -
+
+Electrical characteristics
+--------------------------
+
+Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C, resistors and capacitors high) and ff_hot (ff, 0.65 V, 70 C, resistors and capacitors low). Minimum and maximum are over those corners, typical is tt. The netlist column says whether core was extracted from its layout (capacitance only, the other blocks from their schematics) or every block came from its schematic, or whether the figure comes from the real-number model. The runs are listed below the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 8 12 10
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+     - Netlist
+     - Run
+   * - Differential gain at 40 Hz
+     - 19.571
+     - 19.571
+     - 19.599
+     - dB
+     - extracted
+     - A
+   * - The same, schematic
+     - 19.64
+     - 19.64
+     - 19.67
+     - dB
+     - schematic
+     - D
+   * - Gain from power-up, 2 mVpp at 40 Hz
+     - 19.595
+     - 19.595
+     - 19.624
+     - dB
+     - extracted
+     - A
+   * - Gain of the model at 40 Hz
+     - 19.567
+     - 19.567
+     - 19.595
+     - dB
+     - model
+     - B
+   * - Model against the extracted channel
+     - 0.0007
+     - 0.004
+     - 0.0061
+     - dB
+     - model, extracted
+     - B
+   * - Low-pass corner, -3 dB
+     - 9.59
+     - 136
+     - 813
+     - kHz
+     - extracted
+     - A
+   * - Gate-to-output resistance, gmin 1e-18
+     - 5.08e11
+     - 4.83e13
+     - 1.68e15
+     - ohm
+     - extracted
+     - B
+   * - High-pass corner from the gate path, 1/(2 pi R (Cf + Cgd))
+     - 0.041
+     - 1.6
+     - 172
+     - mHz
+     - extracted
+     - B
+   * - Input-referred noise, 1 to 200 Hz, .noise
+     - 1.64
+     - 1.64
+     - 2.00
+     - uVrms
+     - extracted
+     - A
+   * - Input noise density at 1 Hz
+     - 701
+     - 821
+     - 1004
+     - nV/rtHz
+     - extracted
+     - A
+   * - Input noise density at 100 Hz
+     - 67.6
+     - 67.6
+     - 117
+     - nV/rtHz
+     - extracted
+     - A
+   * - CMRR at 50 Hz, worst of 30 mismatch samples at tt
+     - CMRR_MIN
+     -
+     -
+     - dB
+     - extracted
+     - A
+   * - THD, 5 mVpp at 40 Hz, tt only
+     -
+     - 0.226
+     -
+     - %
+     - extracted
+     - A
+   * - Differential phase margin
+     - 98.0
+     - 98.2
+     - 98.3
+     - deg
+     - extracted
+     - A
+   * - Common-mode phase margin
+     - 81.4
+     - 84.0
+     - 85.4
+     - deg
+     - extracted
+     - A
+   * - Common-mode loop gain at 1 mHz
+     - 19.2
+     - 45.2
+     - 45.2
+     - dB
+     - extracted
+     - A
+   * - Output common mode from vdd/2 at the operating point
+     - 0.15
+     - 0.15
+     - 1.64
+     - mV
+     - extracted
+     - A
+   * - Output common mode from vdd/2, 10 ms after the supply ramp
+     - 0.19
+     - 0.19
+     - 1.17
+     - mV
+     - extracted
+     - A
+   * - The same, worst of 30 mismatch samples at each corner
+     -
+     -
+     - STARTUP_MISMATCH
+     - mV
+     - extracted
+     - A
+   * - Output common mode at 134 mV of differential output
+     - 1.06
+     - 1.07
+     - 4.26
+     - mV
+     - extracted
+     - A
+   * - Output common mode 20 ms after the supply moves across its range
+     -
+     -
+     - DRIFT_MAX
+     - mV
+     - extracted
+     - A
+   * - Reset hold after the supply ramp, reset block alone
+     - 1.22
+     - 1.95
+     - 2.55
+     - ms
+     - extracted
+     - B
+   * - Back to the linear range after a 300 mV electrode step
+     - 2.02
+     - 2.02
+     - 2.21
+     - ms
+     - extracted
+     - A
+   * - Supply current, iref included
+     - 0.551
+     - 2.43
+     - 18.2
+     - uA
+     - extracted
+     - A, C
+   * - Supply power, iref included
+     - 0.303
+     - 1.46
+     - 11.8
+     - uW
+     - extracted
+     - A, C
+   * - Inverter current, both halves, at the operating point
+     - 0.124
+     - 2.06
+     - 15.6
+     - uA
+     - extracted
+     - A
+   * - Well-junction current as a share of the inverter current
+     - 0.006
+     - 0.006
+     - 0.060
+     - %
+     - extracted
+     - A
+   * - Voltage left for the iref source
+     - 185
+     - 280
+     - 391
+     - mV
+     - extracted
+     - A
+
+The supply current is the average power of the power bench over 10 ms once settled, divided by vdd. The power bench runs at tt and ff_hot in run A, and at ss_cold in run C.
+
+The high-pass corner that an ordinary .ac run shows (0.12 to 0.31 Hz in run A) is the simulator's, because ngspice puts its default gmin of 1e-12 S across every junction, which outweighs the gate path's own conductance at tt and ss_cold. The corner above is taken from the gate-to-output resistance at gmin 1e-18. The kit's junction diodes carry no noise, so .noise leaves out the gate path's own noise. Taken as 4kT/R of the gate path, it adds about 1.97 uVrms over 1 to 200 Hz at ff_hot, where the path is lowest (gatepath bench, run A), and far less at the other corners.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Netlist
+   * - A
+     - ``signoff run signoff/julvane.toml`` on commit 8442eb6
+     - core extracted from build/layout/core.gds, the rest schematic
+   * - B
+     - ``signoff sim signoff/julvane.toml model --corner tt,ss_cold,ff_hot`` on commit 7ba2ebe
+     - the same, and the model in Icarus with the parameters the bench measured
+   * - C
+     - ``signoff sim signoff/julvane.toml power --corner ss_cold`` on commit 52a84ce
+     - the same as A
+   * - D
+     - ``make plots`` (``sweeps/plots.toml``) on the netlists of commit 8442eb6
+     - extracted and, with ``--schematic``, every block from its schematic
+   * - E
+     - ``make crossings`` on commit 8b47001
+     - every block from its schematic
+   * - F
+     - ``make records`` with the tt parameters of run B
+     - model
+
+The layout script's only change after commit 8442eb6 takes the inverters' source and gate-bar positions from one channel-length variable, and an XOR of ota.gds built before and after it found no difference, so runs A and D hold for the current layout.
+
+Curves
+------
+
+.. image:: plots/gain.png
+   :alt: differential gain against frequency at the three corners, extracted and schematic
+
+Gain against frequency (run D). The extracted core reads 0.06 to 0.07 dB below the schematic in the band.
+
+.. image:: plots/noise.png
+   :alt: input-referred noise density at the three corners
+
+Input-referred noise density (run D). At tt the model bench's fit (run B) puts the white floor at 30 nV/rtHz and the flicker density at 692 nV/rtHz at 1 Hz, so flicker noise sets the whole band.
+
+.. image:: plots/loop_dm.png
+   :alt: differential loop gain and phase at the three corners
+
+.. image:: plots/loop_cm.png
+   :alt: common-mode loop gain and phase at the three corners
+
+Differential and common-mode loop gains (run D), by double injection at the inverter inputs and at the DDA's sense inputs.
+
+.. image:: plots/startup.png
+   :alt: outputs, common mode and rst from a 100 us supply ramp
+
+Start-up from a 100 us supply ramp with both electrodes at 0 V (run D). rst is pumped to about twice vdd during the hold.
+
+.. image:: plots/restore.png
+   :alt: outputs and rst after a 300 mV differential electrode step
+
+Fast restore after a 300 mV differential electrode step (run D). The outputs go to the rails, and about 2 ms later the reset fires, which brings them back to mid-supply, and holds for one timer period.
+
+Well reach
+----------
+
+The inverters have no tail, so the output common mode is wherever their trip point is, and the wells are the only control. The well voltages at which the trip point sits at vdd/2 are below (ac bench, run A). At ss_cold and tt vpw sits at three quarters of vnw, the ratio of the DDA's well divider, and at ff_hot it sits lower, with the junctions of both wells passing 0.06% of the inverter current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vpw (V)
+     - vnw (V)
+     - vdd - vnw (V)
+   * - ss_cold
+     - 0.135
+     - 0.180
+     - 0.370
+   * - tt
+     - 0.232
+     - 0.312
+     - 0.288
+   * - ff_hot
+     - 0.264
+     - 0.567
+     - 0.083
+
+At ff_hot the n-well sits 83 mV below vdd and the common-mode loop keeps 19.2 dB of gain at 1 mHz. At ff with 0.55 V it keeps 17.0 dB (run E).
+
+The kit's sf and fs corners move the NMOS and PMOS thresholds in opposite directions, and the trip point then lies beyond what forward bias of the wells can correct. At the sf crossings the channel settles within 3.2 mV and amplifies by 19.63 to 19.77 dB, although sf at 0 C and 0.55 V sits 37.6 mV off at its operating point. At fs and 0 C the channel settles within 4.4 mV and amplifies by 19.59 and 19.73 dB. At fs and 70 C the DDA sits at the end of its range, the common mode stays 36.9 mV (0.65 V) and 46.6 mV (0.55 V) from vdd/2 with one and two re-fires, and the gain falls to 11.0 and 9.2 dB (run E, ``doc/crossings.rst``). These crossings lie outside the specification's corners and stay listed as open.
+
+Model
+-----
+
+``model/julvane_channel.sv`` is the channel's real-number model for Icarus. Its parameters at each corner come from block simulations of the same netlist (run B): the MIM capacitors of the front end, the inverters' open-loop gain, transconductance and capacitances in the extracted core with the DDA on the wells, the gate-to-output resistance and the reset hold. The model agrees with the extracted channel's .ac gain at 40 Hz within 0.0061 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Channel (dB)
+     - Model (dB)
+     - Inverter gain a0 (dB)
+     - gm (uS)
+     - Cp (fF)
+   * - tt
+     - 19.571
+     - 19.567
+     - 40.13
+     - 45.9
+     - 1996
+   * - ss_cold
+     - 19.599
+     - 19.593
+     - 40.00
+     - 3.41
+     - 1793
+   * - ff_hot
+     - 19.595
+     - 19.595
+     - 40.96
+     - 266.5
+     - 2312
+
+With the inverters' channel length typed as 0.6 um in place of 2.6 um (the planted fault ``tests/faults/ota_length.patch``, applied to a copy of commit 7ba2ebe and run as in run B), a0 falls to 28.8 to 29.5 dB, the extracted channel's gain to 17.50, 17.75 and 17.63 dB at tt, ss_cold and ff_hot, and the model's gain moves with it by 2.07, 1.85 and 1.97 dB to 17.50, 17.74 and 17.63 dB, still within 0.006 dB of the channel.
+
+The long records of ``doc/records.rst`` run on the model with the tt parameters of run B (run F). The model's distortion comes from its tanh transfer curve alone and reads 0.0015% at 5 mVpp, far below the 0.226% of the transistors, so the model is not a source of THD figures. Its input-referred noise over 1 to 200 Hz is 1.75 uVrms from a 10 s record and 1.65 uVrms from its densities, against 1.64 uVrms from .noise (run A). After a 300 mV electrode step it fires 2.01 ms later and releases 1.95 ms after that, where the transistors return to the linear range after 2.02 ms (run A).
