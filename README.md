@@ -15,6 +15,10 @@ Julvane is one ECG front-end channel for a wearable patch that runs straight fro
  iref --> [ bias: mirror -> vbn, dividers -> vmid, vcm ]   [ reset: rst after power-up or a lost common mode ]
 ```
 
+![core, the OTA at the left and the DDA at the right](doc/core_layout.png)
+
+The datasheet is `doc/datasheet.rst`.
+
 ## Results
 
 Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from one `signoff run signoff/julvane.toml` on the schematic netlists that `make netlists` writes from the xschem leaves (no layout is extracted yet). Mismatch rows are the worst of 30 fixed-seed samples.
@@ -81,13 +85,11 @@ make plots                         # datasheet plots in doc/plots from fresh run
 | core | SPICE, `spice/core.spice`, drawn by `layout/core.tcl` | ga gb outa outb sensea senseb vmid vbn rst vdd vss |
 | channel | SPICE, `spice/channel.spice` | inp inn outp outn iref vmid vdd vss |
 
-The bias block has two equal-ratio dividers at mid-supply: vcm, which only the DDA's reference gates see (the core's vmid pin takes it), and vmid, which serves the reset block and is the channel's pin for the next stage. A gate that follows the outputs, such as a reset pair's, would otherwise move the loop's own reference and close a second, positive common-mode loop (see `doc/failures.rst`). The bench feeds iref (100 nA) from vdd, so it counts in the supply power. vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench).
+The bias block has two equal-ratio dividers at mid-supply: vcm, which only the DDA's reference gates see (the core's vmid pin takes it), and vmid, which serves the reset block and is the channel's pin for the next stage. A gate that follows the outputs, such as a reset pair's, would otherwise move the loop's own reference and close a second, positive common-mode loop (see `doc/failures.rst`). The benches feed iref (100 nA) from vdd, so it counts in the supply power, and those that start from a supply ramp ramp iref with it (see `doc/failures.rst`). vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench).
 
 The DDA's sense inputs are pins of the core of their own (sensea and senseb), which the channel joins to outa and outb. The loop_cm benches cut the common-mode loop there, so they run on the drawn core as well as on its schematic.
 
 ## Layout
-
-![core](doc/core_layout.png)
 
 Core is drawn in Magic by `layout/core.tcl` with the kit's device generators, and `make layout` writes ota.gds, dda.gds and core.gds into build/layout, one cell a run of Magic, since a second GDS write in one run loses the urpm layer of the poly resistors. The OTA (84 x 39 um) has each inverter's NMOS and PMOS as four units of two fingers in the order A B B A A B B A, with a dummy unit at each end. The NMOS row sits in one p-well (vpw) over a deep n-well on vnw, the PMOS row in an n-well on vnw, and each reset switch in a p-well of its own on its output, over a deep n-well on vdd. The DDA (260 x 142 um) has its four sense devices as 16 units in two rows with one common centroid, in a p-well on pairwell over a deep n-well on vdd. CC1 and CC2 are stacked on one footprint as 16 units each, with metal4 on zero, and the well divider lies under them. Every cell has its own substrate ring on vss, and the devices' guard rings are their body taps.
 
