@@ -111,7 +111,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - At ff, 0.55 V, 70 C the n-well sat 4 mV under vdd with -20 dB of common-mode loop gain at DC, and at sf, 0.65 V, 70 C the DC loop gain was 4 dB.
      - medium
      - The crossings record prints the loop's DC gain, and the wells' reach is stated.
-     - ``make crossings`` (doc/crossings.rst)
+     - ``make crossings`` (doc/crossings.rst), the well reach of doc/datasheet.rst from the ac bench at each corner
    * - 21
      - The junction-share row counted only the p-well.
      - low
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The README's estimate of the unmodelled feedback noise left out the reset switch, which sets most of the gate path at ff_hot.
      - low
      - The estimate is taken from the whole gate path at each corner.
-     - ``feedback_noise_uvrms`` of ``benches/gatepath.sp`` at every corner, noise note in the README
+     - ``feedback_noise_uvrms`` of ``benches/gatepath.sp`` at ff_hot, where the path is lowest, the gate-path resistance at every corner from the model bench (``benches/model/gatepath.sp``), noise note in the README
    * - 24
      - A window inside 30 mV sees the DDA offset, loop residue and charge injection, so an offset sample could fire every few ms, and a trigger on the DDA's end of range would fire in normal operation at ss_cold.
      - high
