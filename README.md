@@ -135,7 +135,7 @@ The inverter's current saturates with F, at (gm/a0)(vout_max_v - vocm_v), so the
 
 The kit's junction diodes carry no noise, and the pseudo-resistor's resistance is set by the leakage of its drain junction, so `.noise` leaves out the noise of the gate path. Taken as 4kT/R over the whole gate path (pseudo-resistor and open reset switch), with R from the gatepath bench at gmin 1e-18, it adds about 1.97 uVrms referred to the input over 1 to 200 Hz at ff_hot (`feedback_noise_uvrms` of ``signoff run signoff/julvane.toml``, gatepath bench), where the path is lowest at 5.08e11 ohm; the bench puts the high-pass corner there at 0.157 Hz.
 
-The gatepath bench runs at ff_hot, the corner of its row. At ss_cold its last operating point, with the gate left floating, does not converge, so the gate-path resistance at the other corners is taken from the model bench's own deck (``benches/model/gatepath.sp``), which leaves that point out.
+The gatepath bench runs at ff_hot, the corner of its row. At ss_cold its last operating point, with the gate left floating, does not converge, so the gate-path resistance at the other corners is taken from the model bench's own deck (`benches/model/gatepath.sp`), which leaves that point out.
 
 The operating-point benches (ac, noise, cmrr and the loops) run at ngspice's default gmin of 1e-12 S, which puts of the order of 1e12 ohm across every junction, so the high-pass corner printed by the ac bench (0.13 to 0.32 Hz) is the simulator's. The gatepath, startup, drift, swing and recovery benches run at gmin 1e-18, and the transients among them use gear integration and the KLU solver (see `doc/failures.rst`).
 
