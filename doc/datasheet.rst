@@ -114,26 +114,26 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - schematic
      - D
    * - Gain from power-up, 2 mVpp at 40 Hz
-     - 19.595
-     - 19.595
-     - 19.624
+     - 19.596
+     - 19.596
+     - 19.623
      - dB
      - extracted
      - A
    * - Gain of the model at 40 Hz
      - 19.567
      - 19.567
-     - 19.595
+     - 19.594
      - dB
      - model
-     - B
+     - A
    * - Model against the extracted channel
-     - 0.0007
-     - 0.004
-     - 0.0061
+     - 0.0012
+     - 0.0040
+     - 0.0062
      - dB
      - model, extracted
-     - B
+     - A
    * - Low-pass corner, -3 dB
      - 9.59
      - 136
@@ -147,14 +147,14 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - 1.68e15
      - ohm
      - extracted
-     - B
+     - A
    * - High-pass corner from the gate path, 1/(2 pi R (Cf + Cgd))
      - 0.041
      - 1.6
      - 172
      - mHz
      - extracted
-     - B
+     - A
    * - Input-referred noise, 1 to 200 Hz, .noise
      - 1.64
      - 1.64
@@ -177,7 +177,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - extracted
      - A
    * - CMRR at 50 Hz, worst of 30 mismatch samples at tt
-     - CMRR_MIN
+     - 65.2
      -
      -
      - dB
@@ -185,7 +185,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - A
    * - THD, 5 mVpp at 40 Hz, tt only
      -
-     - 0.226
+     - 0.228
      -
      - %
      - extracted
@@ -221,38 +221,38 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
    * - Output common mode from vdd/2, 10 ms after the supply ramp
      - 0.19
      - 0.19
-     - 1.17
+     - 1.14
      - mV
      - extracted
      - A
    * - The same, worst of 30 mismatch samples at each corner
      -
      -
-     - STARTUP_MISMATCH
+     - 9.24
      - mV
      - extracted
      - A
    * - Output common mode at 134 mV of differential output
-     - 1.06
-     - 1.07
-     - 4.26
+     - 1.01
+     - 1.08
+     - 4.67
      - mV
      - extracted
      - A
    * - Output common mode 20 ms after the supply moves across its range
-     -
-     -
-     - DRIFT_MAX
+     - 0.17
+     - 0.17
+     - 6.01
      - mV
      - extracted
      - A
    * - Reset hold after the supply ramp, reset block alone
-     - 1.22
-     - 1.95
-     - 2.55
+     - 1.24
+     - 1.98
+     - 2.48
      - ms
-     - extracted
-     - B
+     - schematic
+     - A
    * - Back to the linear range after a 300 mV electrode step
      - 2.02
      - 2.02
@@ -261,16 +261,16 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - extracted
      - A
    * - Supply current, iref included
-     - 0.551
-     - 2.43
-     - 18.2
+     - 0.570
+     - 2.44
+     - 18.4
      - uA
      - extracted
      - A, C
    * - Supply power, iref included
-     - 0.303
+     - 0.313
      - 1.46
-     - 11.8
+     - 11.9
      - uW
      - extracted
      - A, C
@@ -310,25 +310,23 @@ Runs
      - Command
      - Netlist
    * - A
-     - ``signoff run signoff/julvane.toml`` on commit 8442eb6
-     - core extracted from build/layout/core.gds, the rest schematic
+     - ``.ci/run`` on a clean clone of commit 9af994d, whose ``make test`` runs ``signoff run signoff/julvane.toml``
+     - core extracted from build/layout/core.gds (capacitance only), the other blocks from their schematics, and the model in Icarus with the parameters that the model bench measured
    * - B
-     - ``signoff sim signoff/julvane.toml model --corner tt,ss_cold,ff_hot`` on commit 7ba2ebe
-     - the same, and the model in Icarus with the parameters the bench measured
+     - ``signoff sim signoff/julvane.toml model --corner tt,ss_cold,ff_hot`` on commit 7ba2ebe, and the same on a copy with ``tests/faults/ota_length.patch`` applied
+     - the same as A
    * - C
-     - ``signoff sim signoff/julvane.toml power --corner ss_cold`` on commit 52a84ce
+     - ``signoff sim signoff/julvane.toml power --corner ss_cold`` on commit 18e89b2
      - the same as A
    * - D
-     - ``make plots`` (``sweeps/plots.toml``) on the netlists of commit 8442eb6
-     - extracted and, with ``--schematic``, every block from its schematic
+     - ``make plots`` (``sweeps/plots.toml``) on commit 9af994d
+     - extracted as in A and, with ``--schematic``, every block from its schematic
    * - E
      - ``make crossings`` on commit 8b47001
      - every block from its schematic
    * - F
      - ``make records`` with the tt parameters of run B
      - model
-
-The layout script's only change after commit 8442eb6 takes the inverters' source and gate-bar positions from one channel-length variable, and an XOR of ota.gds built before and after it found no difference, so runs A and D hold for the current layout.
 
 Curves
 ------
@@ -393,7 +391,7 @@ The kit's sf and fs corners move the NMOS and PMOS thresholds in opposite direct
 Model
 -----
 
-``model/julvane_channel.sv`` is the channel's real-number model for Icarus. Its parameters at each corner come from block simulations of the same netlist (run B): the MIM capacitors of the front end, the inverters' open-loop gain, transconductance and capacitances in the extracted core with the DDA on the wells, the gate-to-output resistance and the reset hold. The model agrees with the extracted channel's .ac gain at 40 Hz within 0.0061 dB at every corner.
+``model/julvane_channel.sv`` is the channel's real-number model for Icarus. Its parameters at each corner come from block simulations of the same netlist (run A): the MIM capacitors of the front end, the inverters' open-loop gain, transconductance and capacitances in the extracted core with the DDA on the wells, the gate-to-output resistance and the reset hold. The model agrees with the extracted channel's .ac gain at 40 Hz within 0.0062 dB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -418,11 +416,11 @@ Model
      - 1793
    * - ff_hot
      - 19.595
-     - 19.595
+     - 19.594
      - 40.96
      - 266.5
      - 2312
 
-With the inverters' channel length typed as 0.6 um in place of 2.6 um (the planted fault ``tests/faults/ota_length.patch``, applied to a copy of commit 7ba2ebe and run as in run B), a0 falls to 28.8 to 29.5 dB, the extracted channel's gain to 17.50, 17.75 and 17.63 dB at tt, ss_cold and ff_hot, and the model's gain moves with it by 2.07, 1.85 and 1.97 dB to 17.50, 17.74 and 17.63 dB, still within 0.006 dB of the channel.
+With the inverters' channel length typed as 0.6 um in place of 2.6 um (the planted fault ``tests/faults/ota_length.patch``, run B), a0 falls to 28.8 to 29.5 dB, the extracted channel's gain to 17.50, 17.75 and 17.63 dB at tt, ss_cold and ff_hot, and the model's gain moves with it by 2.07, 1.85 and 1.97 dB from its run B values to 17.50, 17.74 and 17.63 dB, still within 0.006 dB of the channel.
 
-The long records of ``doc/records.rst`` run on the model with the tt parameters of run B (run F). The model's distortion comes from its tanh transfer curve alone and reads 0.0015% at 5 mVpp, far below the 0.226% of the transistors, so the model is not a source of THD figures. Its input-referred noise over 1 to 200 Hz is 1.75 uVrms from a 10 s record and 1.65 uVrms from its densities, against 1.64 uVrms from .noise (run A). After a 300 mV electrode step it fires 2.01 ms later and releases 1.95 ms after that, where the transistors return to the linear range after 2.02 ms (run A).
+The long records of ``doc/records.rst`` run on the model with the tt parameters of run B (run F). The model's distortion comes from its tanh transfer curve alone and reads 0.0015% at 5 mVpp, far below the 0.228% of the transistors, so the model is not a source of THD figures. Its input-referred noise over 1 to 200 Hz is 1.75 uVrms from a 10 s record and 1.65 uVrms from its densities, against 1.64 uVrms from .noise (run A). After a 300 mV electrode step it fires 2.01 ms later and releases 1.95 ms after that, where the transistors return to the linear range after 2.02 ms (run A).

@@ -146,7 +146,7 @@ Three attempts, none of which reaches 30 minutes:
 - Steps of at most 100 and 200 us in the drift bench, in place of 50 us, saved 3% and 7% on the ff_hot deck, since the steps are set by the holds and not by the limit. Trapezoidal integration saved 12% on the startup deck, but it is the method that once landed on a false solution of the poly resistor model. A larger iteration limit per step changed nothing, and looser tolerances would hide the picoampere currents the channel runs on. None of these was kept.
 - At tt the drift bench's two starts, the other end of the range and 0.60 V, are the same run, and it now runs once. That saves about 1,000 s of the 15,900 s.
 
-The figure now stands in signoff/pending under ci_time. Fewer devices in the reset block's stacks, which the kit's length bins set, would be the remaining lever. Dropping mismatch samples would not count, since that would ease a row.
+With the drawn core, the model bench and the second planted fault, ``.ci/run`` on a clean clone of 9af994d took 86 min 7 s, with two other ngspice runs sharing the machine at its start and end. The drift bench's ff_hot mismatch samples alone took 6 to 15 minutes each. The figure now stands in signoff/pending under ci_time. Fewer devices in the reset block's stacks, which the kit's length bins set, would be the remaining lever. Dropping mismatch samples would not count, since that would ease a row.
 
 Model well loop at the fast corner
 ----------------------------------

@@ -21,34 +21,36 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from one `signoff run signoff/julvane.toml` on the schematic netlists that `make netlists` writes from the xschem leaves (no layout is extracted yet). Mismatch rows are the worst of 30 fixed-seed samples.
+Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from the `signoff run signoff/julvane.toml` that `.ci/run` made on a clean clone of commit 9af994d. Every row ran with core extracted from its drawing (capacitance only) and the other blocks from their xschem schematics. Mismatch rows are the worst of 30 fixed-seed samples.
 
 | Row | Limit | Result | Bench | Corner |
 |---|---|---|---|---|
-| Input-referred noise, 1 to 200 Hz | at most 5 uVrms | 1.99 uVrms | noise | ss_cold |
-| Input-referred noise at tt (stretch) | at most 3 uVrms | 1.63 uVrms | noise | tt |
-| Midband gain at 40 Hz | 18 to 21 dB | 19.64 to 19.67 dB | ac | all three |
-| CMRR at 50 Hz | at least 45 dB | 66.1 dB | cmrr | tt, sample 30 |
-| Differential phase margin | at least 60 deg | 97.5 deg | loop_dm | ff_hot |
-| Common-mode phase margin | at least 45 deg | 81.1 deg | loop_cm | ss_cold |
-| Common mode 10 ms after the supply ramp | at most 30 mV | 0.80 mV | startup | ff_hot |
-| The same over mismatch | at most 30 mV | 8.66 mV | startup | ff_hot, sample 8 |
+| Input-referred noise, 1 to 200 Hz | at most 5 uVrms | 2.00 uVrms | noise | ss_cold |
+| Input-referred noise at tt (stretch) | at most 3 uVrms | 1.64 uVrms | noise | tt |
+| Midband gain at 40 Hz | 18 to 21 dB | 19.57 to 19.60 dB | ac | all three |
+| CMRR at 50 Hz | at least 45 dB | 65.2 dB | cmrr | tt, sample 16 |
+| Differential phase margin | at least 60 deg | 98.0 deg | loop_dm | ff_hot |
+| Common-mode phase margin | at least 45 deg | 81.4 deg | loop_cm | ss_cold |
+| Common mode 10 ms after the supply ramp | at most 30 mV | 1.14 mV | startup | ff_hot |
+| The same over mismatch | at most 30 mV | 9.24 mV | startup | ff_hot, sample 16 |
 | Re-fires after the power-up release | none | none | startup | all three |
 | The same over mismatch | none | none | startup | all three |
-| Supply power, iref included | at most 5 uW | 1.47 uW | power | tt |
-| Supply power (stretch) | 1 uW at tt, 10 uW at ff_hot | 1.47 uW and 13.7 uW, not met | power | tt, ff_hot |
-| Transient gain from power-up | 18 to 21 dB | 19.67 to 19.69 dB | function | tt, ff_hot |
-| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.229% | thd | tt |
-| Common mode at the operating point | at most 30 mV | 0.90 mV | ac | ff_hot |
-| Well-junction share of the OTA current | at most 5% | 0.16% | ac | ff_hot |
-| Common mode 20 ms after the supply crosses its range | at most 30 mV | 2.12 mV | drift | ff_hot |
+| Supply power, iref included | at most 5 uW | 1.46 uW | power | tt |
+| Supply power (stretch) | 1 uW at tt, 10 uW at ff_hot | 1.46 uW and 11.9 uW, not met | power | tt, ff_hot |
+| Transient gain from power-up | 18 to 21 dB | 19.60 to 19.62 dB | function | tt, ff_hot |
+| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.228% | thd | tt |
+| Model gain against the transistors | at most 0.5 dB | 0.0062 dB | model | ss_cold |
+| Common mode at the operating point | at most 30 mV | 1.64 mV | ac | ff_hot |
+| Well-junction share of the OTA current | at most 5% | 0.060% | ac | ff_hot |
+| Common mode 20 ms after the supply crosses its range | at most 30 mV | 6.01 mV | drift | ss_cold |
 | Re-fires once the supply has settled, over mismatch | none | none | drift | all three |
-| Common mode at 134 mV of differential output | at most 30 mV | 3.20 mV | swing | ss_cold |
-| Back to the linear range after a 300 mV step | at most 50 ms | 2.20 ms | recovery | ss_cold |
+| Common mode at 134 mV of differential output | at most 30 mV | 4.67 mV | swing | ss_cold |
+| Back to the linear range after a 300 mV step | at most 50 ms | 2.21 ms | recovery | ss_cold |
 | Left for the iref source | at least 150 mV | 185 mV | ac | ss_cold |
-| rst at every operating point | at most 10 mV | under 1e-5 mV | ac, noise, cmrr, loop_dm, loop_cm | all |
+| rst at every operating point | at most 10 mV | under 1e-3 mV | ac, noise, cmrr, loop_dm, loop_cm | all |
 | Gate to output, at gmin 1e-18 | at least 5e11 ohm | 5.08e11 ohm | gatepath | ff_hot |
-| Model gain against the transistors | at most 0.5 dB | not built | model | |
+
+No row moved from the schematic to the extracted core by as much as its margin to the limit. The midband gain fell by 0.06 to 0.07 dB (`make plots`, which draws both), and the pm_common_mode row on core alone, in `signoff/core.toml`, holds on the drawn core as well. The same run of `.ci/run` passes `signoff run signoff/core.toml` (DRC, LVS and the margin row on the drawn core, and the missing deep n-well caught by LVS). Its julvane run catches both planted faults of that configuration, the DDA's swapped sense inputs (startup) and the inverters' channel length typed short (gain), and ends SIGNOFF PASS.
 
 The rows still open are listed in `signoff/pending`, which CI prints, with what is known of each. The crossings of the plan are recorded in `doc/crossings.rst`, written by `make crossings` (not part of CI).
 
