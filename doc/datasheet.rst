@@ -298,7 +298,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
 
 The supply current is the average power of the power bench over 10 ms once settled, divided by vdd. The power bench runs at tt and ff_hot in run A, and at ss_cold in run C.
 
-The high-pass corner that an ordinary .ac run shows (0.12 to 0.31 Hz in run A) is the simulator's, because ngspice puts its default gmin of 1e-12 S across every junction, which outweighs the gate path's own conductance at tt and ss_cold. The corner above is taken from the gate-to-output resistance at gmin 1e-18. The kit's junction diodes carry no noise, so .noise leaves out the gate path's own noise. Taken as 4kT/R of the gate path, it adds about 1.97 uVrms over 1 to 200 Hz at ff_hot, where the path is lowest (gatepath bench, run A), and far less at the other corners.
+The high-pass corner that an ordinary .ac run shows (0.12 to 0.31 Hz in run A) is the simulator's, because ngspice puts its default gmin of 1e-12 S across every junction, which outweighs the gate path's own conductance at tt and ss_cold. The corner above is taken from the gate-to-output resistance at gmin 1e-18. The kit's junction diodes carry no noise, so .noise leaves out the gate path's own noise. Taken as 4kT/R of the gate path, it adds about 1.97 uVrms over 1 to 200 Hz at ff_hot, where the path is lowest (gatepath bench, run A). The figure scales with the square root of the conductance, so at tt, with the 4.83e13 ohm of run A's model bench, it is about a tenth of that.
 
 Runs
 ----
