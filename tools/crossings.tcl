@@ -2,22 +2,14 @@
 # usage: crossings.tcl CONFIG VALUES COMMAND > doc/crossings.rst
 # VALUES is the values.csv that signoff sim leaves for the crossings run
 
-namespace eval crossings {}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc crossings::lines {path} {
-    if {![file readable $path]} {
-        error "nothing to read at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
-}
+namespace eval crossings {}
 
 # row -> corner -> value, from signoff's values.csv
 proc crossings::read_values {path} {
     set rows [dict create]
-    set lines [lines $path]
+    set lines [measure::lines $path]
     if {[string trim [lindex $lines 0]] ne "row,where,value,unit,netlist"} {
         error "$path: not a values table: [lindex $lines 0]"
     }
@@ -43,7 +35,7 @@ proc crossings::read_values {path} {
 proc crossings::read_corners {path} {
     set corners {}
     set current {}
-    foreach line [lines $path] {
+    foreach line [measure::lines $path] {
         set line [string trim $line]
         if {[string match {\[*} $line]} {
             if {[dict exists $current name]} {
@@ -70,7 +62,7 @@ proc crossings::read_corners {path} {
 proc crossings::read_posts {rows folder bench figures} {
     foreach log [lsort [glob -nocomplain -directory [file join $folder $bench] */post.log]] {
         set corner [file tail [file dirname $log]]
-        foreach line [lines $log] {
+        foreach line [measure::lines $log] {
             if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
             if {![dict exists $figures $name]} continue
             if {![string is double -strict $value]} {

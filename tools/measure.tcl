@@ -2,20 +2,34 @@ namespace eval measure {
     namespace export *
 }
 
-# wrdata tables
+# text files
 
-# a waveform needs two rows, a table of runs at least one
-proc measure::read_table {path {least 2}} {
+proc measure::text {path {missing "nothing to read at"}} {
     if {![file readable $path]} {
-        error "no table at $path"
+        error "$missing $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
 
+proc measure::lines {path {missing "nothing to read at"}} {
+    split [text $path $missing] \n
+}
+
+# Tcl reads nan and inf as doubles
+proc measure::finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+# wrdata tables
+
+# a waveform needs two rows, a table of runs at least one
+proc measure::read_table {path {least 2}} {
     set names {}
     set rows {}
-    foreach line [split $text \n] {
+    foreach line [lines $path "no table at"] {
         set line [string trim $line]
         if {$line eq ""} continue
         if {![llength $names]} {
@@ -26,7 +40,7 @@ proc measure::read_table {path {least 2}} {
             error "$path: row of [llength $line] fields under [llength $names] names: $line"
         }
         foreach field $line {
-            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+            if {![finite $field]} {
                 error "$path: not a finite number: $field"
             }
         }

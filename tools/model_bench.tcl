@@ -14,13 +14,7 @@ proc environment {name} {
 }
 
 proc read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    measure::text $path "cannot read"
 }
 
 proc write_text {path text} {

@@ -17,8 +17,7 @@ proc model::pi {} {
 }
 
 proc model::number {name value} {
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-        || [string match -nocase *inf* $value] || abs($value) > 1e300} {
+    if {![measure::finite $value] || abs($value) > 1e300} {
         error "$name is not a number: '$value'"
     }
     return $value

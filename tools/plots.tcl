@@ -12,20 +12,6 @@ namespace eval plots {
 
 # records and logs
 
-proc plots::lines {path} {
-    if {![file readable $path]} {
-        error "nothing to read at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
-}
-
-proc plots::finite {value} {
-    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
-}
-
 # the scale and the named columns of a wrdata record, whose scale must rise from first to last
 # so that a run cut short is refused rather than drawn as a shorter curve
 proc plots::read_record {path columns first last} {
@@ -38,7 +24,7 @@ proc plots::read_record {path columns first last} {
     }
     foreach column $result {
         foreach value $column {
-            if {![finite $value]} {
+            if {![measure::finite $value]} {
                 error "$path: not a finite number: $value"
             }
         }
@@ -65,7 +51,7 @@ proc plots::read_record {path columns first last} {
 # a figure printed exactly once as "name = number" in a run or post log
 proc plots::figure {path name} {
     set found {}
-    foreach line [lines $path] {
+    foreach line [measure::lines $path] {
         if {[regexp "^\\s*$name\\s*=\\s*(\\S*)\\s*\$" $line -> value]} {
             lappend found $value
         }
@@ -77,7 +63,7 @@ proc plots::figure {path name} {
         error "$path: $name printed [llength $found] times"
     }
     set value [lindex $found 0]
-    if {![finite $value]} {
+    if {![measure::finite $value]} {
         error "$path: $name is not a number: $value"
     }
     return $value
@@ -85,7 +71,7 @@ proc plots::figure {path name} {
 
 # process, supply, temperature and passives from the first line of the deck that signoff ran
 proc plots::corner_text {path} {
-    set line [lindex [lines $path] 0]
+    set line [lindex [measure::lines $path] 0]
     if {![regexp {^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C(, res \w+, cap \w+)?$} $line -> process supply temperature passives]} {
         error "$path: no corner line: $line"
     }

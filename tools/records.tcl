@@ -9,20 +9,10 @@ namespace eval records {
     variable amplitudes {0.5 1 2 5 10 20}
 }
 
-proc records::lines {path} {
-    if {![file readable $path]} {
-        error "no parameter file at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
-}
-
 # name = value lines; the model checks the set itself
 proc records::read_params {path} {
     set params [dict create]
-    foreach line [lines $path] {
+    foreach line [measure::lines $path "no parameter file at"] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
         if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value] || ![string is double -strict $value]} {
@@ -42,7 +32,7 @@ proc records::read_params {path} {
 proc records::quiet_copy {path target} {
     set text ""
     set found 0
-    foreach line [lines $path] {
+    foreach line [measure::lines $path "no parameter file at"] {
         if {[regexp {^\s*(vn_white_v|vn_flicker_v)\s*=} $line -> name]} {
             set line "$name = 0"
             incr found
