@@ -134,7 +134,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - dB
      - model, extracted
      - A
-   * - Low-pass corner, -3 dB
+   * - Low-pass corner, -3 dB, default gmin
      - 9.59
      - 136
      - 813
@@ -218,7 +218,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - mV
      - extracted
      - A
-   * - Output common mode from vdd/2, 10 ms after the supply ramp
+   * - Output common mode from vdd/2, 10 ms after the supply ramp, gmin 1e-18
      - 0.19
      - 0.19
      - 1.14
@@ -232,28 +232,28 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - mV
      - extracted
      - A
-   * - Output common mode at 134 mV of differential output
+   * - Output common mode at 134 mV of differential output, gmin 1e-18
      - 1.01
      - 1.08
      - 4.67
      - mV
      - extracted
      - A
-   * - Output common mode 20 ms after the supply moves across its range
+   * - Output common mode 20 ms after the supply moves across its range, gmin 1e-18
      - 0.17
      - 0.17
      - 6.01
      - mV
      - extracted
      - A
-   * - Reset hold after the supply ramp, reset block alone
+   * - Reset hold after the supply ramp, reset block alone, gmin 1e-18
      - 1.24
      - 1.98
      - 2.48
      - ms
      - schematic
      - A
-   * - Back to the linear range after a 300 mV electrode step
+   * - Back to the linear range after a 300 mV electrode step, gmin 1e-18
      - 2.02
      - 2.02
      - 2.21

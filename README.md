@@ -21,7 +21,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from the `signoff run signoff/julvane.toml` that `.ci/run` made on a clean clone of commit 9af994d. Every row ran with core extracted from its drawing (capacitance only) and the other blocks from their xschem schematics. Mismatch rows are the worst of 30 fixed-seed samples.
+Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from the `signoff run signoff/julvane.toml` that `.ci/run` made on a clean clone of commit 9af994d. Every row ran with core extracted from its drawing (capacitance only) and the other blocks from their xschem schematics. Mismatch rows are the worst of 30 fixed-seed samples. The startup, drift, swing, recovery and gatepath benches run at gmin 1e-18 and the others at ngspice's default of 1e-12 S, and every operating-point bench prints rst, which the rst row holds low.
 
 | Row | Limit | Result | Bench | Corner |
 |---|---|---|---|---|
