@@ -17,10 +17,14 @@ PLOT_BENCHES := plot_ac plot_noise plot_loop_dm plot_loop_cm plot_startup plot_r
 PLOT_RUN := signoff sim sweeps/plots.toml $(PLOT_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/extracted
 PLOT_SCHEMATIC_RUN := signoff sim sweeps/plots.toml plot_ac --schematic --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/schematic
 
+PLATES_DIR := build/plates
+PLATES_RUN := signoff sim signoff/core.toml loop_cm --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out $(PLATES_DIR)/extracted
+PLATES_CAPACITOR := ^C[^ ]* (vnw xdda_zero|xdda_zero vnw) [^ ]+$$
+
 MODEL_DIR := build/model
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all netlists layout layout-png sim test unit model-test records signoff skew-table crossings plots reset-schematic clean
+.PHONY: all netlists layout layout-png sim test unit model-test wellcheck records signoff skew-table crossings plots mim-plates reset-schematic clean
 
 all: netlists
 
@@ -55,7 +59,12 @@ signoff: netlists layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: netlists unit model-test signoff
+test: netlists unit model-test wellcheck signoff
+
+# LVS sees no potential on a deep n-well without a device terminal, so the extraction is read for floating wells
+wellcheck: netlists layout
+	signoff extract signoff/core.toml core
+	tclsh tools/wellcheck.tcl build/extracted/core.spice
 
 # the band edges run on a copy with no noise and r_gate_ohm at 1e9, because the typical
 # high-pass corner near 8 mHz would take minutes of simulated time to find, and each
@@ -87,6 +96,33 @@ model-test:
 	  fi; \
 	  grep -q "$$message" $(MODEL_DIR)/$$name.log || { echo "FAIL $$name: no \"$$message\""; cat $(MODEL_DIR)/$$name.log; exit 1; }; \
 	  echo "PASS $$name: the run stopped with \"$$message\""; \
+	done
+
+# Each corner's loop_cm deck is run again by hand, as signoff wrote it and without the wire
+# capacitance that Magic finds between the plates of CC1 and CC2, whose models already hold
+# the full capacitance. signoff refuses the stripped netlist as an extraction, since it holds
+# under half of Magic's wiring capacitance. Not part of make test.
+mim-plates: netlists layout
+	$(PLATES_RUN)
+	@test -s $(PLATES_DIR)/extracted/spice/.spiceinit || { echo "mim-plates: no .spiceinit in $(PLATES_DIR)/extracted/spice"; exit 1; }
+	@for corner in tt ss_cold ff_hot; do \
+	  from=$(PLATES_DIR)/extracted/spec/loop_cm/$$corner; \
+	  for netlist in with without; do \
+	    to=$(PLATES_DIR)/$$netlist/$$corner; rm -rf $$to; mkdir -p $$to; cp $$from/run.sp $$to/; \
+	    if [ $$netlist = with ]; then cp $$from/cells.spice $$to/; \
+	    else grep -Ev '$(PLATES_CAPACITOR)' $$from/cells.spice > $$to/cells.spice; fi; \
+	    (cd $$to && SPICE_USERINIT_DIR=$(CURDIR)/$(PLATES_DIR)/extracted/spice ngspice -b run.sp > run.log 2>&1) \
+	      || { echo "mim-plates: ngspice failed in $$to"; exit 1; }; \
+	    ! grep -qiE '^ *(error|fatal)' $$to/run.log || { echo "mim-plates: errors in $$to/run.log"; exit 1; }; \
+	    SIGNOFF_DIR=$$to tclsh tools/post.tcl loop > $$to/post.log || { cat $$to/post.log; exit 1; }; \
+	  done; \
+	  removed=$$(grep -E '$(PLATES_CAPACITOR)' $$from/cells.spice); \
+	  test $$(echo "$$removed" | grep -c .) -eq 1 || { echo "mim-plates: not one vnw to xdda_zero capacitor in $$from/cells.spice"; exit 1; }; \
+	  cmp -s $$from/post.log $(PLATES_DIR)/with/$$corner/post.log \
+	    || { echo "mim-plates: the rerun at $$corner differs from signoff's"; diff $$from/post.log $(PLATES_DIR)/with/$$corner/post.log; exit 1; }; \
+	  echo "$$corner: removed $$removed"; \
+	  paste -d ' ' $(PLATES_DIR)/with/$$corner/post.log $(PLATES_DIR)/without/$$corner/post.log \
+	    | awk '{ printf "  %-12s %10s with, %10s without\n", $$1, $$3, $$6 }'; \
 	done
 
 records:

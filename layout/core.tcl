@@ -66,6 +66,8 @@ proc draw_ota {} {
     set pmos_bottom [expr {$pmos_y - 8.625}]
     set pmos_ring [expr {$pmos_y + 9.475}]
     lassign {14.9 2.0 82.23 18.0} dnw_left dnw_bottom dnw_right dnw_top
+    set vpw_ring [expr {$dnw_top - 1.4}]
+    set vnw_ring [expr {$dnw_top + 0.03}]
     set body_x [expr {$dnw_right - 1.4}]
     set well_x [expr {$dnw_right + 0.03}]
     set switch_x 5.2
@@ -87,21 +89,25 @@ proc draw_ota {} {
         # 138/2.6 per side: 1.5x the NMOS width centres the trip point at the tt well bias
         ota_device pfet_01v8_lvt ota_mp$i $x $pmos_y w 17.25 l $length nf 2 guard 0
 
-        foreach offset [list -$source $source] {
-            ota_contact via1 [expr {$x + $offset}] [dict get $track vss] 0.26 0.6
-            ota_contact via1 [expr {$x + $offset}] [dict get $track vdd] 0.26 0.6
-        }
         ota_paint m2 [expr {$x - 0.4}] 0.5 [expr {$x + 0.4}] [dict get $track vss]
         ota_paint m2 [expr {$x - 0.4}] [dict get $track vdd] [expr {$x + 0.4}] $height
 
+        # Dummies are tied wholly to the tap ring of their own well. On vss or vdd a dummy took the
+        # rail's whole diffusion in extraction, which doubled the forward-biased well junctions.
         if {$unit eq "dummy"} {
-            ota_contact via1 $x [dict get $track vss] 0.26 0.6
-            ota_contact via1 $x [dict get $track vdd] 0.26 0.6
             ota_paint m1 [expr {$x - $source - 0.115}] [expr {$nmos_top - 0.15}] \
                 [expr {$x + $source + 0.115}] [expr {$nmos_top + 0.39}]
             ota_paint m1 [expr {$x - $source - 0.115}] [expr {$pmos_bottom - 0.435}] \
                 [expr {$x + $source + 0.115}] [expr {$pmos_bottom + 0.15}]
+            ota_contact mcon $x $vpw_ring 2.0 0.17
+            ota_paint m1 [expr {$x - 1.06}] $nmos_top [expr {$x + 1.06}] $vpw_ring
+            ota_contact mcon $x $vnw_ring 2.0 0.17
+            ota_paint m1 [expr {$x - 1.06}] $vnw_ring [expr {$x + 1.06}] $pmos_bottom
             continue
+        }
+        foreach offset [list -$source $source] {
+            ota_contact via1 [expr {$x + $offset}] [dict get $track vss] 0.26 0.6
+            ota_contact via1 [expr {$x + $offset}] [dict get $track vdd] 0.26 0.6
         }
         ota_contact via1 $x [dict get $track nmos_$unit] 0.26 0.6
         ota_contact via1 $x [dict get $track pmos_$unit] 0.26 0.6
@@ -114,15 +120,16 @@ proc draw_ota {} {
     }
 
     # wells and taps
-    # The gate straps cross every ring on metal1, so the rings are contacted on the right side only.
+    # The gate straps cross every ring on metal1, so the rings are contacted only on the right side
+    # and under the dummies.
     ota_box $dnw_left $dnw_bottom $dnw_right $dnw_top
     sky130::deep_nwell_draw
-    ota_box [expr {$dnw_left + 1.4}] [expr {$dnw_bottom + 1.4}] $body_x [expr {$dnw_top - 1.4}]
+    ota_box [expr {$dnw_left + 1.4}] [expr {$dnw_bottom + 1.4}] $body_x $vpw_ring
     sky130::subconn_guard_draw
     ota_contact mcon $body_x $nmos_y 0.17 10.0
     ota_contact via1 $body_x [dict get $track vpw]
     ota_paint nwell [expr {$dnw_left - 0.4}] [expr {$dnw_top - 0.3}] [expr {$dnw_right + 0.4}] [expr {$pmos_ring + 0.4}]
-    ota_ring nsc nsd [expr {$dnw_left - 0.03}] [expr {$dnw_top + 0.03}] $well_x $pmos_ring
+    ota_ring nsc nsd [expr {$dnw_left - 0.03}] $vnw_ring $well_x $pmos_ring
     ota_contact mcon $well_x 19.5 0.17 33.0
     ota_contact via1 $well_x [dict get $track vnw]
 

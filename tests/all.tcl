@@ -6,6 +6,7 @@ source [file join $root tools measure.tcl]
 source [file join $root tools crossings.tcl]
 source [file join $root tools plots.tcl]
 source [file join $root tools records.tcl]
+source [file join $root tools wellcheck.tcl]
 set cases [file join $root tests cases]
 set post [file join $root tools post.tcl]
 
@@ -663,6 +664,7 @@ test post-unknown-mode {an unknown mode fails} -body {
 } -returnCodes error -match glob -result {*usage*}
 
 source [file join $root tests model.tcl]
+source [file join $root tests wellcheck.tcl]
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
