@@ -157,3 +157,49 @@ False operating point at zero supply
 ------------------------------------
 
 The first signoff run on the extracted core (``signoff run signoff/julvane.toml`` on commit 8442eb6) read 102 mV of common-mode error at 10 ms in ss_cold mismatch sample 22 of the startup bench, with rst stuck at 0.515 V and never released. A rerun of that deck with every node of the reset block recorded showed vbn at -0.58 V at t=0. The benches fed iref as an ideal 100 nA from vdd, which is at 0 V at t=0, and with gmin at 1e-18 the operating point landed on a false solution in which vbn sat below vss. vbn carries the gates of every current unit in the reset block, so it took 120 us to recharge from 100 nA, and in that time the timer's comparator, with no tail current, raised done while vmid was still low, released the reset once and then left rst at vdd with the pump and the timer stopped. The same deck without the project's start-up file (no hsa compatibility mode) found vbn at 0.365 V and released at 2.50 ms. Every bench that starts from a supply ramp now ramps iref with the supply, from 0 to 100 nA over the same 100 us, so the operating point at t=0 has no source at all and only the all-zero solution.
+
+Dummies doubled the extracted well junctions
+--------------------------------------------
+
+The OTA's dummy units had gate, source and drain strapped together on vss (NMOS) and vdd (PMOS). Magic gives a terminal that is shorted to its gate a zero-length entry, and ext2spice then puts the whole diffusion of that node's type on it, so one NMOS dummy carried as = 86.3 um2 on vpw and one PMOS dummy as = 165.7 um2 on vnw, beside the areas that the same diffusion already carried on its own devices. Both wells are forward-biased against those rails, so the extracted core drew about twice the junction current of its drawing. The dummies are now strapped on metal1 to the tap ring of their own well, vpw for the NMOS and vnw for the PMOS, with gate, source, drain and body on one net. Their diffusion then lands on a junction whose ends are the same node, which carries no current.
+
+The table gives the junction area of each well in um2, as the sum of as and ad of every MOS on that body, split by the net of the diffusion. The extracted figures are from ``build/extracted/core.spice`` written by ``signoff extract signoff/core.toml core`` on commits aa8970a (before) and f30cc2d (after). The drawn figures are the diffusion less poly of ``build/layout/ota.gds``, read in KLayout, which is 30 stripes of 0.29 by 11.5 um in the NMOS row and 30 of 0.29 by 17.25 um in the PMOS row.
+
++------+-----------+--------+-----------+--------+-----------+
+| Well | Diffusion | Drawn  | Extracted | Drawn  | Extracted |
+|      | on        | before | before    | after  | after     |
++======+===========+========+===========+========+===========+
+| vpw  | vss       | 73.37  | 149.64    | 53.36  | 53.36     |
++------+-----------+--------+-----------+--------+-----------+
+| vpw  | vpw       | 0      | 0         | 20.01  | 30.02     |
++------+-----------+--------+-----------+--------+-----------+
+| vpw  | outa      | 13.34  | 13.34     | 13.34  | 13.34     |
++------+-----------+--------+-----------+--------+-----------+
+| vnw  | vdd       | 110.06 | 260.78    | 80.04  | 80.04     |
++------+-----------+--------+-----------+--------+-----------+
+| vnw  | vnw       | 0      | 0         | 30.02  | 82.14     |
++------+-----------+--------+-----------+--------+-----------+
+| vnw  | outa      | 20.01  | 20.01     | 20.01  | 20.01     |
++------+-----------+--------+-----------+--------+-----------+
+
+outb is the same as outa. The biased junctions (vss on vpw and vdd on vnw) now extract exactly as drawn. The lumped area now sits on the dummies' own net and still counts more than is drawn, on vnw also the 37.12 um2 of p+ diffusion of the DDA's 200 nA pull-up, whose drain is vnw, but a junction with both ends on one node has no effect.
+
+The common-mode loop of the extracted core (loop_cm, ``benches/core/loop_cm.sp``) read as follows, before from ``signoff sim signoff/core.toml loop_cm --corner tt,ss_cold,ff_hot --samples 0`` on commit aa8970a, after from ``signoff run signoff/core.toml`` on commit f30cc2d.
+
++---------+-----------------+------------------+----------------+-----------------+
+| Corner  | pm_deg before   | loop_low_db      | pm_deg after   | loop_low_db     |
+|         |                 | before           |                | after           |
++=========+=================+==================+================+=================+
+| tt      | 93.17           | 45.18            | 93.82          | 46.59           |
++---------+-----------------+------------------+----------------+-----------------+
+| ss_cold | 84.17           | 38.13            | 84.46          | 43.00           |
++---------+-----------------+------------------+----------------+-----------------+
+| ff_hot  | 86.16           | 19.44            | 88.15          | 27.27           |
++---------+-----------------+------------------+----------------+-----------------+
+
+The low-end loop gain at ff_hot rose by 7.8 dB, since the forward-biased junctions that load the wells are now only the active devices'. The channel's own rows on the extracted core have not been rerun since this change.
+
+Well check passed its own planted fault
+---------------------------------------
+
+The first summary line of ``tools/wellcheck.tcl`` on a clean netlist ended in "no floating well". The fault entry of the deleted deep n-well via asks for the text "floating well" from ``make wellcheck``, and signoff refused the entry because the clean copy printed it too. The summary now ends in "every well tied", and the fault is caught.

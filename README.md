@@ -59,6 +59,8 @@ The rows still open are listed in `signoff/pending`, which CI prints, with what 
 ```
 make sim                           # every bench of the channel at tt, CORNER=ss_cold or ff_hot for the others
 make layout                        # the drawn core into build/layout, make layout-png redraws doc/core_layout.png
+make wellcheck                     # no floating well in the extracted core, part of make test
+make mim-plates                    # loop_cm with and without the MIM plates' wire capacitance, not part of CI
 make test                          # the project's own tests, then signoff run on each configuration in signoff/
 make model-test                    # the model's testbench and its failure runs, part of make test
 make records PARAMS=FILE RUN=TEXT  # the model's long records into build/records.rst
@@ -93,9 +95,13 @@ The DDA's sense inputs are pins of the core of their own (sensea and senseb), wh
 
 ## Layout
 
-Core is drawn in Magic by `layout/core.tcl` with the kit's device generators, and `make layout` writes ota.gds, dda.gds and core.gds into build/layout, one cell a run of Magic, since a second GDS write in one run loses the urpm layer of the poly resistors. The OTA (84 x 39 um) has each inverter's NMOS and PMOS as four units of two fingers in the order A B B A A B B A, with a dummy unit at each end. The NMOS row sits in one p-well (vpw) over a deep n-well on vnw, the PMOS row in an n-well on vnw, and each reset switch in a p-well of its own on its output, over a deep n-well on vdd. The DDA (260 x 142 um) has its four sense devices as 16 units in two rows with one common centroid, in a p-well on pairwell over a deep n-well on vdd. CC1 and CC2 are stacked on one footprint as 16 units each, with metal4 on zero, and the well divider lies under them. Every cell has its own substrate ring on vss, and the devices' guard rings are their body taps.
+Core is drawn in Magic by `layout/core.tcl` with the kit's device generators, and `make layout` writes ota.gds, dda.gds and core.gds into build/layout, one cell a run of Magic, since a second GDS write in one run loses the urpm layer of the poly resistors. The OTA (84 x 39 um) has each inverter's NMOS and PMOS as four units of two fingers in the order A B B A A B B A, with a dummy unit at each end. Each dummy's gate, source and drain are strapped on metal1 to the tap ring of its own well, vpw for the NMOS and vnw for the PMOS, so that no dummy junction carries a bias (see `doc/failures.rst`). The NMOS row sits in one p-well (vpw) over a deep n-well on vnw, the PMOS row in an n-well on vnw, and each reset switch in a p-well of its own on its output, over a deep n-well on vdd. The DDA (260 x 142 um) has its four sense devices as 16 units in two rows with one common centroid, in a p-well on pairwell over a deep n-well on vdd. CC1 and CC2 are stacked on one footprint as 16 units each, with metal4 on zero, and the well divider lies under them. Every cell has its own substrate ring on vss, and the devices' guard rings are their body taps.
 
-`signoff run signoff/core.toml` judges the drawn cells: DRC in the kit's KLayout deck and Magic's full rules, LVS against `build/xschem/ota.spice`, `build/xschem/dda.spice` and `spice/core.spice`, and the common-mode phase margin on the extracted core alone (`benches/core/loop_cm.sp`, the network from the kit's MIM units, 2 pF loads, vbn from a diode), 84.2 to 93.2 deg over the three corners, worst at ss_cold. Its planted fault leaves out the deep n-well under the OTA's NMOS row, which LVS then finds as vpw shorted to vss.
+`signoff run signoff/core.toml` judges the drawn cells: DRC in the kit's KLayout deck and Magic's full rules, LVS against `build/xschem/ota.spice`, `build/xschem/dda.spice` and `spice/core.spice`, and the common-mode phase margin on the extracted core alone (`benches/core/loop_cm.sp`, the network from the kit's MIM units, 2 pF loads, vbn from a diode), 84.5 to 93.8 deg over the three corners, worst at ss_cold (`signoff run signoff/core.toml` on commit f30cc2d). Its planted faults leave out the deep n-well under the OTA's NMOS row, which LVS then finds as vpw shorted to vss, and the via that ties the reset switches' deep n-wells to vdd, which DRC and LVS pass and the well check catches.
+
+LVS matches devices, so a deep n-well that carries no device terminal has no potential that LVS can see, and a floating one passes it. `make wellcheck`, which `make test` runs, extracts core with `signoff extract` and runs `tools/wellcheck.tcl` on `build/extracted/core.spice`. The check fails on every node that Magic's extraction ties to ground through its 1e15 ohm Rfloat resistor, and on a missing, empty or unparsed netlist. A deep n-well tied to the wrong net is caught by neither, and the item stays in `signoff/pending` under floating_well.
+
+Magic counts the plates of CC1 and CC2 again as wire capacitance, 2.455 pF from vnw to the DDA's zero node, beside the kit's models, which already hold the full capacitance. `make mim-plates` runs the loop_cm decks of each corner again by hand without that capacitor, and the figures stand in `signoff/pending` under mim_plates. The same count on Cin and Cf would move the gain, so it is settled before they are drawn.
 
 ## Model
 
