@@ -57,26 +57,37 @@ signoff: netlists layout
 
 test: netlists unit model-test signoff
 
-# the band edges run on a copy with no noise and r_gate_ohm at 1e9, because the typical
-# high-pass corner near 8 mHz would take minutes of simulated time to find, and each
-# failure run must stop with a non-zero exit and its own message
+# The band edges run on a copy with no noise and r_gate_ohm at 1e9, because the typical
+# high-pass corner near 8 mHz would take minutes of simulated time to find. The same copy
+# moves vdd_v to 0.65 V, which the testbench powers at supply_low_v. The gain probe runs on
+# copies with no noise. Each failure run and each deliberate break of the model (made in
+# build/model by tests/model_breaks.tcl) must stop with a non-zero exit and its own message.
 model-test:
 	@mkdir -p $(MODEL_DIR)
 	iverilog -g2012 -o $(MODEL_DIR)/tb_channel.vvp model/julvane_channel.sv model/tb_channel.sv
 	iverilog -g2012 -o $(MODEL_DIR)/gain_probe.vvp model/julvane_channel.sv model/gain_probe.sv
 	sed -e 's/^r_gate_ohm = .*/r_gate_ohm = 1e9/' -e 's/^vn_white_v = .*/vn_white_v = 0/' \
-	  -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' $(MODEL_PARAMS) > $(MODEL_DIR)/edge.params
+	  -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' -e 's/^vdd_v = .*/vdd_v = 0.65/' \
+	  -e 's/^vocm_v = .*/vocm_v = 0.325/' $(MODEL_PARAMS) > $(MODEL_DIR)/edge.params
 	vvp -n $(MODEL_DIR)/tb_channel.vvp +params=$(MODEL_PARAMS) +edge_params=$(MODEL_DIR)/edge.params
-	vvp -n $(MODEL_DIR)/gain_probe.vvp +params=$(MODEL_PARAMS) > $(MODEL_DIR)/gain_probe.txt
+	sed -e 's/^vn_white_v = .*/vn_white_v = 0/' -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' \
+	  $(MODEL_PARAMS) > $(MODEL_DIR)/quiet.params
+	sed -e 's/^vn_white_v = .*/vn_white_v = 0/' -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' \
+	  tests/cases/model_fast.params > $(MODEL_DIR)/quiet_fast.params
+	vvp -n $(MODEL_DIR)/gain_probe.vvp +params=$(MODEL_DIR)/quiet.params > $(MODEL_DIR)/gain_probe.txt
 	@grep -Eqx 'model_gain_db = -?[0-9]+\.[0-9]+' $(MODEL_DIR)/gain_probe.txt && test $$(wc -l < $(MODEL_DIR)/gain_probe.txt) -eq 1 \
 	  || { echo "FAIL gain_probe: not one model_gain_db line"; cat $(MODEL_DIR)/gain_probe.txt; exit 1; }
 	@echo "PASS gain_probe: $$(cat $(MODEL_DIR)/gain_probe.txt)"
 	@# 19.599 dB is the nodal solution of the same parameters at 40 Hz
-	vvp -n $(MODEL_DIR)/gain_probe.vvp +params=tests/cases/model_fast.params > $(MODEL_DIR)/gain_fast.txt
+	vvp -n $(MODEL_DIR)/gain_probe.vvp +params=$(MODEL_DIR)/quiet_fast.params > $(MODEL_DIR)/gain_fast.txt
 	@awk '$$1 == "model_gain_db" { found = 1; error = $$3 - 19.599; if (error < 0) error = -error } \
 	  END { exit !(found && error < 0.02) }' $(MODEL_DIR)/gain_fast.txt \
 	  || { echo "FAIL gain_fast: not within 0.02 dB of 19.599"; cat $(MODEL_DIR)/gain_fast.txt; exit 1; }
 	@echo "PASS gain_fast: $$(cat $(MODEL_DIR)/gain_fast.txt)"
+	@if vvp -n $(MODEL_DIR)/gain_probe.vvp +params=$(MODEL_PARAMS) > $(MODEL_DIR)/gain_noisy.log 2>&1; then \
+	  echo "FAIL gain_noisy: the probe ran with noise"; exit 1; fi; \
+	grep -q "carry noise" $(MODEL_DIR)/gain_noisy.log || { echo "FAIL gain_noisy: no \"carry noise\""; cat $(MODEL_DIR)/gain_noisy.log; exit 1; }; \
+	echo "PASS gain_noisy: the probe stopped on parameters with noise"
 	@rm -f $(MODEL_DIR)/absent.params
 	@for case in "missing:+params=$(MODEL_DIR)/absent.params:cannot open parameter file" \
 	             "garbled:+params=tests/cases/model_garbled.params:is not name = value" \
@@ -88,6 +99,15 @@ model-test:
 	  grep -q "$$message" $(MODEL_DIR)/$$name.log || { echo "FAIL $$name: no \"$$message\""; cat $(MODEL_DIR)/$$name.log; exit 1; }; \
 	  echo "PASS $$name: the run stopped with \"$$message\""; \
 	done
+	tclsh tests/model_breaks.tcl model/julvane_channel.sv $(MODEL_DIR) > $(MODEL_DIR)/breaks.txt
+	@while read name message; do \
+	  iverilog -g2012 -o $(MODEL_DIR)/$$name.vvp $(MODEL_DIR)/$$name.sv model/tb_channel.sv || exit 1; \
+	  if vvp -n $(MODEL_DIR)/$$name.vvp +params=$(MODEL_PARAMS) +edge_params=$(MODEL_DIR)/edge.params +triggers_only > $(MODEL_DIR)/$$name.log 2>&1; then \
+	    echo "FAIL $$name: the testbench passed the broken model"; exit 1; \
+	  fi; \
+	  grep -qF "$$message" $(MODEL_DIR)/$$name.log || { echo "FAIL $$name: no \"$$message\""; cat $(MODEL_DIR)/$$name.log; exit 1; }; \
+	  echo "PASS $$name: the testbench stopped with \"$$message\""; \
+	done < $(MODEL_DIR)/breaks.txt
 
 records:
 	@test -n "$(PARAMS)" -a -n "$(RUN)" || { echo "usage: make records PARAMS=FILE RUN='the run that wrote it'"; exit 1; }

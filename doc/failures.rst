@@ -157,3 +157,13 @@ False operating point at zero supply
 ------------------------------------
 
 The first signoff run on the extracted core (``signoff run signoff/julvane.toml`` on commit 8442eb6) read 102 mV of common-mode error at 10 ms in ss_cold mismatch sample 22 of the startup bench, with rst stuck at 0.515 V and never released. A rerun of that deck with every node of the reset block recorded showed vbn at -0.58 V at t=0. The benches fed iref as an ideal 100 nA from vdd, which is at 0 V at t=0, and with gmin at 1e-18 the operating point landed on a false solution in which vbn sat below vss. vbn carries the gates of every current unit in the reset block, so it took 120 us to recharge from 100 nA, and in that time the timer's comparator, with no tail current, raised done while vmid was still low, released the reset once and then left rst at vdd with the pump and the timer stopped. The same deck without the project's start-up file (no hsa compatibility mode) found vbn at 0.365 V and released at 2.50 ms. Every bench that starts from a supply ramp now ramps iref with the supply, from 0 to 100 nA over the same 100 us, so the operating point at t=0 has no source at all and only the all-zero solution.
+
+Model reset from typed thresholds
+---------------------------------
+
+The model's testbench passed copies of the model that never fired on the common mode, never set the lockout, never saw the common mode outside, or had no rail terms in the overload, because its one restore case, a 300 mV differential step, sets every trigger at once. The model started its power-on timer at 90% of the corner's own vdd, so with ff_hot parameters (vdd_v 0.65 V) on a 0.55 V supply it never released, and its thresholds and filter times were typed, the same at every corner. The model now reads every reset figure from the reset block bench, the power-on level from a slow ramp of the reset block, the inverters' own trip point at 0.55 and 0.65 V and the wells' reach from decks of the model bench. The testbench has a channel of its own for the triggers, one case for each, and ``make model-test`` requires it to stop on a deliberately broken copy of the model for each trigger, the rail terms, the lockout and an unknown rst.
+
+Trigger checks timed from the step
+----------------------------------
+
+The first rail checks on the trigger channel read fires 2.21 and 2.20 ms after 0.2 V common-mode steps, against a t_restore_s of 2 ms and a margin of 0.2 ms. The model's inverter current saturates, so the outputs took about 0.2 ms to slew into the rail band, and the filter counted from there. Each trigger check now times the fire from the start of its own condition, which must have held for the filter time within two steps, and the rail checks read 1.999 ms.

@@ -27,15 +27,20 @@ module gain_probe;
     vdd = 0.0;
     #(0.5 * STEP_S * 1e9);
 
+    // the gain is read with no noise, so that it has no noise floor
+    if (channel.vn_white_v != 0 || channel.vn_flicker_v != 0)
+      $fatal(1, "gain_probe: the parameters carry noise (vn_white_v %g, vn_flicker_v %g)",
+        channel.vn_white_v, channel.vn_flicker_v);
+
     // supply ramp of 100 us
     for (index = 1; index <= 100; index++) begin
       vdd = channel.vdd_v * index / 100.0;
       #(STEP_S * 1e9);
     end
-    for (index = 0; rst && index * STEP_S < 10.0 * channel.t_hold_s; index++)
+    for (index = 0; rst && index * STEP_S < 2.0 * channel.t_poweron_s + 1e-3; index++)
       #(STEP_S * 1e9);
     if (rst)
-      $fatal(1, "gain_probe: rst still high %g s after the supply ramp", 10.0 * channel.t_hold_s);
+      $fatal(1, "gain_probe: rst still high %g s after the supply ramp", 2.0 * channel.t_poweron_s + 1e-3);
 
     samples = $rtoi(1.0 / (FREQUENCY_HZ * STEP_S) + 0.5);
     settle = SETTLE_PERIODS * samples;

@@ -23,7 +23,7 @@ module julvane_channel #(
 
   // parameters
 
-  localparam integer COUNT = 23;
+  localparam integer COUNT = 35;
 
   real vdd_v, vocm_v;
   real cin_f, cf_f, cp_f, cgd_f;
@@ -31,7 +31,10 @@ module julvane_channel #(
   real r_gate_ohm, r_electrode_ohm, c_electrode_f;
   real vout_min_v, vout_max_v;
   real vn_white_v, vn_flicker_v;
-  real t_hold_s, t_restore_s, v_restore_v, v_rail_v, v_refire_v;
+  real supply_low_v, trip_own_low_v, supply_high_v, trip_own_high_v, well_min_v, well_max_v;
+  real v_poweron_v, t_poweron_s, t_hold_s;
+  real v_window_high_v, v_window_low_v, t_cm_filter_s, t_arm_s;
+  real v_restore_v, t_restore_s, v_rail_high_v, v_rail_low_v;
   integer seed;
 
   function automatic string param_name(input integer index);
@@ -53,12 +56,24 @@ module julvane_channel #(
       14: return "vout_max_v";
       15: return "vn_white_v";
       16: return "vn_flicker_v";
-      17: return "t_hold_s";
-      18: return "t_restore_s";
-      19: return "v_restore_v";
-      20: return "v_rail_v";
-      21: return "v_refire_v";
-      22: return "seed";
+      17: return "supply_low_v";
+      18: return "trip_own_low_v";
+      19: return "supply_high_v";
+      20: return "trip_own_high_v";
+      21: return "well_min_v";
+      22: return "well_max_v";
+      23: return "v_poweron_v";
+      24: return "t_poweron_s";
+      25: return "t_hold_s";
+      26: return "v_window_high_v";
+      27: return "v_window_low_v";
+      28: return "t_cm_filter_s";
+      29: return "t_arm_s";
+      30: return "v_restore_v";
+      31: return "t_restore_s";
+      32: return "v_rail_high_v";
+      33: return "v_rail_low_v";
+      34: return "seed";
       default: return "";
     endcase
   endfunction
@@ -127,14 +142,26 @@ module julvane_channel #(
     vout_max_v = values[14];
     vn_white_v = values[15];
     vn_flicker_v = values[16];
-    t_hold_s = values[17];
-    t_restore_s = values[18];
-    v_restore_v = values[19];
-    v_rail_v = values[20];
-    v_refire_v = values[21];
-    if (values[22] != $rtoi(values[22]) || values[22] < 0 || values[22] > 2147483647.0)
-      $fatal(1, "julvane_channel: %s: seed %g is not a non-negative 32-bit integer", path, values[22]);
-    seed = $rtoi(values[22]);
+    supply_low_v = values[17];
+    trip_own_low_v = values[18];
+    supply_high_v = values[19];
+    trip_own_high_v = values[20];
+    well_min_v = values[21];
+    well_max_v = values[22];
+    v_poweron_v = values[23];
+    t_poweron_s = values[24];
+    t_hold_s = values[25];
+    v_window_high_v = values[26];
+    v_window_low_v = values[27];
+    t_cm_filter_s = values[28];
+    t_arm_s = values[29];
+    v_restore_v = values[30];
+    t_restore_s = values[31];
+    v_rail_high_v = values[32];
+    v_rail_low_v = values[33];
+    if (values[34] != $rtoi(values[34]) || values[34] < 0 || values[34] > 2147483647.0)
+      $fatal(1, "julvane_channel: %s: seed %g is not a non-negative 32-bit integer", path, values[34]);
+    seed = $rtoi(values[34]);
 
     // ranges
     if (!(vdd_v > 0 && vout_min_v > 0 && vout_min_v < vocm_v && vocm_v < vout_max_v && vout_max_v < vdd_v))
@@ -145,16 +172,25 @@ module julvane_channel #(
       $fatal(1, "julvane_channel: %s: a0, gm_s or a resistance is out of range", path);
     if (!(vn_white_v >= 0 && vn_flicker_v >= 0))
       $fatal(1, "julvane_channel: %s: a noise density is negative", path);
-    if (!(t_hold_s >= STEP_S && t_restore_s >= STEP_S && v_restore_v > 0 && v_rail_v > 0 && v_refire_v > 0))
-      $fatal(1, "julvane_channel: %s: a reset time or threshold is out of range", path);
+    if (!(supply_low_v > 0 && supply_high_v > supply_low_v && trip_own_low_v > 0 && trip_own_high_v > 0
+          && well_min_v < well_max_v))
+      $fatal(1, "julvane_channel: %s: need 0 < supply_low_v < supply_high_v, trip points above 0 and well_min_v < well_max_v", path);
+    if (!(v_poweron_v > 0 && v_poweron_v < vdd_v))
+      $fatal(1, "julvane_channel: %s: need 0 < v_poweron_v < vdd_v", path);
+    if (!(t_poweron_s >= STEP_S && t_hold_s >= STEP_S && t_cm_filter_s >= STEP_S && t_arm_s >= STEP_S
+          && t_restore_s >= STEP_S))
+      $fatal(1, "julvane_channel: %s: a reset time is below one step", path);
+    if (!(v_window_high_v > 0 && v_window_low_v > 0 && v_restore_v > 0 && v_rail_high_v > 0 && v_rail_low_v > 0
+          && v_rail_high_v + v_rail_low_v < vdd_v))
+      $fatal(1, "julvane_channel: %s: a reset threshold is out of range", path);
   endtask
 
   // derived
 
-  real cfe, co, beta, well_rate;
+  real cfe, co, beta, well_rate, trip_slope;
   real half_step, g_electrode, g_gate, g_out;
   real a11, a22, a23, a33, m2;
-  integer hold_steps, restore_steps;
+  integer poweron_steps, hold_steps, cm_filter_steps, arm_steps, restore_steps;
 
   task derive;
     real load;
@@ -184,16 +220,22 @@ module julvane_channel #(
     a23 = -cfe - half_step * g_gate;
     a33 = co + cfe + half_step * (g_gate + g_out);
 
+    // inverter's own trip point, wells on their rails, straight between the two supplies
+    trip_slope = (trip_own_high_v - trip_own_low_v) / (supply_high_v - supply_low_v);
+
+    poweron_steps = $rtoi(t_poweron_s / STEP_S + 0.5);
     hold_steps = $rtoi(t_hold_s / STEP_S + 0.5);
+    cm_filter_steps = $rtoi(t_cm_filter_s / STEP_S + 0.5);
+    arm_steps = $rtoi(t_arm_s / STEP_S + 0.5);
     restore_steps = $rtoi(t_restore_s / STEP_S + 0.5);
   endtask
 
   // supply
 
-  real vocm_now, vmin_now, vmax_now, vdd_now;
+  real vocm_now, vmin_now, vmax_now, vdd_now, trip_own;
   logic supply_up;
 
-  // the divider and the transfer curve scale with the supply; the timer starts at 90% of vdd_v
+  // the divider and the transfer curve's ends scale with the supply
   task follow_supply;
     real scale;
 
@@ -202,21 +244,23 @@ module julvane_channel #(
     vocm_now = vocm_v * scale;
     vmin_now = vout_min_v * scale;
     vmax_now = vout_max_v * scale;
-    supply_up = vdd >= 0.9 * vdd_v;
+    trip_own = trip_own_low_v + trip_slope * (vdd - supply_low_v);
+    supply_up = vdd >= v_poweron_v;
   endtask
 
-  // inverter: F(gate) with slope -a0 at the trip point, tanh towards each end of its range
+  // inverter: F(gate) with slope -a0 at the trip point, where the output equals the gate, and tanh
+  // towards each end of its range. The trip point is the inverter's own, moved by the wells.
 
-  real well_shift, drive, drive_slope;
+  real well, trip, drive, drive_slope;
 
   task inverter(input real gate);
     real x, span, e, t;
 
-    x = -a0 * (gate - (vocm_now - well_shift));
-    span = x >= 0 ? vmax_now - vocm_now : vocm_now - vmin_now;
+    x = -a0 * (gate - trip);
+    span = x >= 0 ? vmax_now - trip : trip - vmin_now;
     e = $exp(-2.0 * (x >= 0 ? x : -x) / span);
     t = (1.0 - e) / (1.0 + e);
-    drive = vocm_now + (x >= 0 ? span * t : -span * t);
+    drive = trip + (x >= 0 ? span * t : -span * t);
     drive_slope = -a0 * (1.0 - t * t);
   endtask
 
@@ -235,7 +279,7 @@ module julvane_channel #(
     r1 = half_step * g_electrode * (source_old + source_new - 2.0 * pad)
        + c_electrode_f * (source_new - source_old) - cin_f * (noise_new - noise_old);
 
-    // reset switch closed: gate and output held at the common mode
+    // reset switch closed: gate and output held at the trip point
     if (hold) begin
       pad = pad + (r1 + cin_f * (held - gate)) / a11;
       gate = held;
@@ -316,42 +360,43 @@ module julvane_channel #(
 
   // reset timer
 
-  integer hold_left, overload_count, refire_count;
-  logic lockout;
+  integer hold_left, restore_count, cm_count, inside_count;
+  logic armed;
+
+  task start_hold(input integer steps);
+    hold_left = steps;
+    restore_count = 0;
+    cm_count = 0;
+    inside_count = 0;
+    armed = 0;
+    rst = 1;
+  endtask
 
   task run_timer;
-    logic overload, outside, fire_overload, fire_refire;
+    logic differential, near_rail, outside;
     real cm;
 
     if (!supply_up) begin
-      hold_left = hold_steps;
-      overload_count = 0;
-      refire_count = 0;
-      lockout = 0;
-      rst = 1;
+      start_hold(poweron_steps);
     end else if (hold_left > 0) begin
       hold_left = hold_left - 1;
       rst = hold_left > 0;
     end else begin
       cm = 0.5 * (outp + outn);
-      overload = outp - outn > v_restore_v || outn - outp > v_restore_v
-        || outp < v_rail_v || outn < v_rail_v
-        || outp > vdd_now - v_rail_v || outn > vdd_now - v_rail_v;
-      outside = cm - vocm_now > v_refire_v || vocm_now - cm > v_refire_v;
-      if (!outside) lockout = 0;
+      differential = outp - outn > v_restore_v || outn - outp > v_restore_v;
+      near_rail = outp < v_rail_low_v || outn < v_rail_low_v || outp > vdd_now - v_rail_high_v || outn > vdd_now - v_rail_high_v;
+      outside = cm - vocm_now > v_window_high_v || vocm_now - cm > v_window_low_v;
 
-      overload_count = overload ? overload_count + 1 : 0;
-      refire_count = outside && !lockout ? refire_count + 1 : 0;
-      fire_overload = overload_count >= restore_steps;
-      fire_refire = refire_count >= restore_steps;
+      // fast restore, never locked out
+      restore_count = differential || near_rail ? restore_count + 1 : 0;
 
-      if (fire_overload || fire_refire) begin
-        if (fire_refire) lockout = 1;
-        hold_left = hold_steps;
-        overload_count = 0;
-        refire_count = 0;
-        rst = 1;
-      end
+      // the common-mode trigger arms once the common mode has been inside for t_arm_s since the release
+      inside_count = outside ? 0 : inside_count + 1;
+      if (inside_count >= arm_steps) armed = 1;
+      cm_count = outside && armed ? cm_count + 1 : 0;
+
+      if (restore_count >= restore_steps || cm_count >= cm_filter_steps)
+        start_hold(hold_steps);
     end
   endtask
 
@@ -369,9 +414,23 @@ module julvane_channel #(
     next_a = inp;
     next_b = inn;
 
+    // During a hold each gate sits at its output, and the wells bring both to vocm as far as
+    // they reach. Out of a hold they integrate the common mode's error at well_rate.
+    if (rst) begin
+      well = vocm_now - trip_own;
+    end else begin
+      cm = 0.5 * (outp + outn);
+      well = well - STEP_S * well_rate * (cm - vocm_now);
+    end
+    if (well > well_max_v) well = well_max_v;
+    if (well < well_min_v) well = well_min_v;
+    trip = trip_own + well;
+    if (trip > vmax_now) trip = vmax_now;
+    if (trip < vmin_now) trip = vmin_now;
+
     // half a is driven from inp and gives outn; the noise is split over both pins
-    advance_half(pad_a, gate_a, out_a, source_a, next_a, noise_a, 0.5 * noise, rst, vocm_now);
-    advance_half(pad_b, gate_b, out_b, source_b, next_b, noise_b, -0.5 * noise, rst, vocm_now);
+    advance_half(pad_a, gate_a, out_a, source_a, next_a, noise_a, 0.5 * noise, rst, trip);
+    advance_half(pad_b, gate_b, out_b, source_b, next_b, noise_b, -0.5 * noise, rst, trip);
     source_a = next_a;
     source_b = next_b;
     noise_a = 0.5 * noise;
@@ -379,16 +438,6 @@ module julvane_channel #(
 
     outn = out_a;
     outp = out_b;
-
-    // wells: trip point kept within the supply
-    if (rst) begin
-      well_shift = 0.0;
-    end else begin
-      cm = 0.5 * (outp + outn);
-      well_shift = well_shift + STEP_S * well_rate * (cm - vocm_now);
-      if (well_shift > vocm_now) well_shift = vocm_now;
-      if (well_shift < vocm_now - vdd_now) well_shift = vocm_now - vdd_now;
-    end
 
     run_timer;
 
@@ -404,11 +453,9 @@ module julvane_channel #(
     start_noise;
     follow_supply;
 
-    well_shift = 0.0;
-    hold_left = hold_steps;
-    overload_count = 0;
-    refire_count = 0;
-    lockout = 0;
+    well = 0.0;
+    trip = trip_own;
+    start_hold(poweron_steps);
     source_a = inp;
     source_b = inn;
     pad_a = inp;

@@ -7,12 +7,14 @@ module tb_channel;
   localparam real PI = 3.14159265358979323846;
   localparam integer TONES = 5;
 
-  // main channel on +params, second channel on +edge_params for the band edges
+  // main and trigger channels on +params, a third channel on +edge_params for the band edges
 
   real inp, inn, vdd, outp, outn;
   logic rst;
   real edge_inp, edge_inn, edge_vdd, edge_outp, edge_outn;
   logic edge_rst;
+  real trigger_inp, trigger_inn, trigger_vdd, trigger_outp, trigger_outn;
+  logic trigger_rst;
 
   julvane_channel #(.STEP_S(STEP_S)) channel (
     .inp(inp), .inn(inn), .vdd(vdd), .outp(outp), .outn(outn), .rst(rst)
@@ -20,6 +22,11 @@ module tb_channel;
 
   julvane_channel #(.PARAMS_ARG("edge_params"), .STEP_S(STEP_S)) edge_channel (
     .inp(edge_inp), .inn(edge_inn), .vdd(edge_vdd), .outp(edge_outp), .outn(edge_outn), .rst(edge_rst)
+  );
+
+  julvane_channel #(.STEP_S(STEP_S)) trigger_channel (
+    .inp(trigger_inp), .inn(trigger_inn), .vdd(trigger_vdd), .outp(trigger_outp), .outn(trigger_outn),
+    .rst(trigger_rst)
   );
 
   // results
@@ -166,9 +173,12 @@ module tb_channel;
     if (which == 0) begin
       inp = common + 0.5 * differential;
       inn = common - 0.5 * differential;
-    end else begin
+    end else if (which == 1) begin
       edge_inp = common + 0.5 * differential;
       edge_inn = common - 0.5 * differential;
+    end else begin
+      trigger_inp = common + 0.5 * differential;
+      trigger_inn = common - 0.5 * differential;
     end
   endtask
 
@@ -243,28 +253,39 @@ module tb_channel;
     end
   endtask
 
-  // power-up
-  task automatic power_up(input integer which, input real supply);
+  // power-up, 100 us ramp; returns the time from the ramp's start at which the supply first
+  // reached the power-on level
+  task automatic power_up(input integer which, input real supply, input real level, output real crossing_s);
+    real value;
     integer index;
 
+    crossing_s = -1.0;
     for (index = 1; index <= 100; index++) begin
-      if (which == 0) vdd = supply * index / 100.0;
-      else edge_vdd = supply * index / 100.0;
+      value = supply * index / 100.0;
+      if (which == 0) vdd = value;
+      else if (which == 1) edge_vdd = value;
+      else trigger_vdd = value;
+      if (crossing_s < 0 && value >= level) crossing_s = index * STEP_S;
       #(STEP_NS);
     end
   endtask
 
+  function automatic logic reset_of(input integer which);
+    return which == 0 ? rst : which == 1 ? edge_rst : trigger_rst;
+  endfunction
+
   task automatic wait_release(input integer which, input real limit_s);
     integer index;
 
-    for (index = 0; (which == 0 ? rst : edge_rst) && index * STEP_S < limit_s; index++)
+    for (index = 0; reset_of(which) && index * STEP_S < limit_s; index++)
       #(STEP_NS);
   endtask
 
   // unknown or not a number on any output fails at once
-  always @(outp or outn or rst or edge_outp or edge_outn or edge_rst)
+  always @(outp or outn or rst or edge_outp or edge_outn or edge_rst or trigger_outp or trigger_outn or trigger_rst)
     if (outp != outp || outn != outn || edge_outp != edge_outp || edge_outn != edge_outn
-        || $isunknown(rst) || $isunknown(edge_rst))
+        || trigger_outp != trigger_outp || trigger_outn != trigger_outn
+        || $isunknown(rst) || $isunknown(edge_rst) || $isunknown(trigger_rst))
       $fatal(1, "tb_channel: output is not a number or unknown at %0t", $time);
 
   // main channel
@@ -274,7 +295,7 @@ module tb_channel;
 
   initial begin : main
     real gain, error_db, error_deg, cm;
-    real fire_time, release_time, linear_time, reference;
+    real fire_time, release_time, linear_time, reference, crossing, expected;
     logic linear, ok, was_reset;
     integer samples, index, fires;
 
@@ -283,14 +304,21 @@ module tb_channel;
     vdd = 0.0;
     #(0.5 * STEP_NS);
 
+    // the runs on the model's deliberate breaks need the trigger channel alone
+    if ($test$plusargs("triggers_only")) begin
+      main_done = 1;
+      disable main;
+    end
+
     load_params(0);
     closed_form(40.0, mid_gain_re, mid_gain_im);
 
-    power_up(0, channel.vdd_v);
-    wait_release(0, 10.0 * channel.t_hold_s);
-    report(!rst && $realtime * 1e-9 > channel.t_hold_s && $realtime * 1e-9 < channel.t_hold_s + 0.2e-3, "release",
-      $sformatf("rst low %.3f ms after the 0.1 ms supply ramp began, t_hold_s %.3f ms",
-      $realtime * 1e-6, channel.t_hold_s * 1e3));
+    power_up(0, channel.vdd_v, channel.v_poweron_v, crossing);
+    wait_release(0, 2.0 * channel.t_poweron_s + 1e-3);
+    expected = crossing + channel.t_poweron_s;
+    report(!rst && $realtime * 1e-9 > expected - 2.0 * STEP_S && $realtime * 1e-9 < expected + 2.0 * STEP_S, "release",
+      $sformatf("rst low %.3f ms after the 0.1 ms supply ramp began, expected %.3f ms from v_poweron_v %.3f V and t_poweron_s %.3f ms",
+      $realtime * 1e-6, expected * 1e3, channel.v_poweron_v, channel.t_poweron_s * 1e3));
 
     // deliberate not-a-number input, run alone to show that the channel stops the run
     if ($test$plusargs("nan_input")) begin
@@ -406,10 +434,17 @@ module tb_channel;
   endtask
 
   initial begin : band
+    real crossing;
+
     edge_inp = 0.0;
     edge_inn = 0.0;
     edge_vdd = 0.0;
     #(0.5 * STEP_NS);
+
+    if ($test$plusargs("triggers_only")) begin
+      edge_done = 1;
+      disable band;
+    end
 
     load_params(1);
     closed_peak;
@@ -417,19 +452,172 @@ module tb_channel;
     closed_edge(peak_hz, 1e-4, low_edge_hz);
     closed_edge(peak_hz, 1e7, high_edge_hz);
 
+    // The edge channel runs at supply_low_v, below 90% of its vdd_v, so it also shows that the
+    // power-on level is the measured one and not a share of the corner's supply.
     if (edge_channel.vn_white_v != 0 || edge_channel.vn_flicker_v != 0 || low_edge_hz < 10.0) begin
       report(0, "band_edges", $sformatf("edge parameters have noise or a corner of %g Hz", low_edge_hz));
     end else begin
-      power_up(1, edge_channel.vdd_v);
-      wait_release(1, 10.0 * edge_channel.t_hold_s);
+      power_up(1, edge_channel.supply_low_v, edge_channel.v_poweron_v, crossing);
+      wait_release(1, 2.0 * edge_channel.t_poweron_s + 1e-3);
+      report(!edge_rst && edge_channel.supply_low_v < 0.9 * edge_channel.vdd_v, "release_low_supply",
+        $sformatf("rst %0d at %.3f V with vdd_v %.3f V and v_poweron_v %.3f V", edge_rst,
+        edge_channel.supply_low_v, edge_channel.vdd_v, edge_channel.v_poweron_v));
       band_edge("low_edge", low_edge_hz, 30000);
       band_edge("high_edge", high_edge_hz, 5000);
     end
     edge_done = 1;
   end
 
+  // reset triggers on a channel of their own, each case from the state the last one left
+
+  logic trigger_done = 0;
+
+  // Moves the electrode sources to a new level with a 10 us edge and runs for duration_s from
+  // the step. trigger_fires counts rising edges of rst and first_s is the time of the first. At that
+  // fire, differential_s, rail_s and outside_s give how long each trigger's condition had held
+  // without a break (-1 if it did not hold). Up to the first fire, or to the end, lowest_v and
+  // highest_v hold the outputs' extremes and common_v the common mode's last error.
+  real trigger_differential = 0.0;
+  real trigger_common = 0.0;
+  integer trigger_fires;
+  real first_s, differential_s, rail_s, outside_s, lowest_v, highest_v, common_v;
+
+  task automatic trigger_step(input real differential, input real common, input real duration_s);
+    real from_differential, from_common, share, difference, error, now;
+    real differential_from, rail_from, outside_from;
+    logic was_reset, beyond, near, outside;
+    integer index;
+
+    from_differential = trigger_differential;
+    from_common = trigger_common;
+    trigger_differential = differential;
+    trigger_common = common;
+    trigger_fires = 0;
+    first_s = -1.0;
+    differential_s = -1.0;
+    rail_s = -1.0;
+    outside_s = -1.0;
+    differential_from = -1.0;
+    rail_from = -1.0;
+    outside_from = -1.0;
+    lowest_v = 1e3;
+    highest_v = -1e3;
+    was_reset = trigger_rst;
+    for (index = 1; index * STEP_S <= duration_s + 0.5 * STEP_S; index++) begin
+      share = index < 10 ? index / 10.0 : 1.0;
+      set_source(2, from_differential + share * (differential - from_differential),
+        from_common + share * (common - from_common));
+      #(STEP_NS);
+      now = index * STEP_S;
+      if (trigger_rst && !was_reset) begin
+        trigger_fires++;
+        if (trigger_fires == 1) begin
+          first_s = now;
+          differential_s = differential_from < 0 ? -1.0 : now - differential_from;
+          rail_s = rail_from < 0 ? -1.0 : now - rail_from;
+          outside_s = outside_from < 0 ? -1.0 : now - outside_from;
+        end
+      end
+      was_reset = trigger_rst;
+
+      if (trigger_fires == 0 && !trigger_rst) begin
+        difference = trigger_outp - trigger_outn;
+        error = 0.5 * (trigger_outp + trigger_outn) - trigger_channel.vocm_now;
+        beyond = difference > trigger_channel.v_restore_v || -difference > trigger_channel.v_restore_v;
+        near = trigger_outp < trigger_channel.v_rail_low_v || trigger_outn < trigger_channel.v_rail_low_v
+          || trigger_outp > trigger_vdd - trigger_channel.v_rail_high_v
+          || trigger_outn > trigger_vdd - trigger_channel.v_rail_high_v;
+        outside = error > trigger_channel.v_window_high_v || -error > trigger_channel.v_window_low_v;
+        if (!beyond) differential_from = -1.0;
+        else if (differential_from < 0) differential_from = now;
+        if (!near) rail_from = -1.0;
+        else if (rail_from < 0) rail_from = now;
+        if (!outside) outside_from = -1.0;
+        else if (outside_from < 0) outside_from = now;
+        if (trigger_outp < lowest_v) lowest_v = trigger_outp;
+        if (trigger_outn < lowest_v) lowest_v = trigger_outn;
+        if (trigger_outp > highest_v) highest_v = trigger_outp;
+        if (trigger_outn > highest_v) highest_v = trigger_outn;
+        common_v = error;
+      end
+    end
+  endtask
+
+  // rst low, then t_arm_s and a margin with the common mode inside
+  task automatic trigger_settle;
+    wait_release(2, 10.0 * trigger_channel.t_hold_s);
+    trigger_step(trigger_differential, trigger_common, trigger_channel.t_arm_s + 1e-3);
+  endtask
+
+  // one fire, after its condition had held for its filter time within a step or two
+  function automatic logic fired_after(input real held_s, input real filter_s);
+    return trigger_fires == 1 && held_s > filter_s - 2.5 * STEP_S && held_s < filter_s + 2.5 * STEP_S;
+  endfunction
+
+  initial begin : triggers
+    real crossing, restore_s, filter_s, hold_s, rail_low, rail_high, cm_step;
+
+    trigger_inp = 0.0;
+    trigger_inn = 0.0;
+    trigger_vdd = 0.0;
+    #(0.5 * STEP_NS);
+
+    power_up(2, trigger_channel.vdd_v, trigger_channel.v_poweron_v, crossing);
+    trigger_settle;
+    restore_s = trigger_channel.t_restore_s;
+    filter_s = trigger_channel.t_cm_filter_s;
+    hold_s = trigger_channel.t_hold_s;
+    rail_low = trigger_channel.v_rail_low_v;
+    rail_high = trigger_channel.vdd_v - trigger_channel.v_rail_high_v;
+
+    // differential overload of about 200 mV with both outputs clear of the rails and the
+    // common mode inside the window
+    trigger_step(0.021, 0.0, restore_s + hold_s + 0.5e-3);
+    report(fired_after(differential_s, restore_s) && rail_s < 0 && outside_s < 0, "overload_fire",
+      $sformatf("%0d fire after %.3f ms beyond v_restore_v, t_restore_s %.3f ms; outputs %.3f to %.3f V, rails at %.3f and %.3f V",
+      trigger_fires, differential_s * 1e3, restore_s * 1e3, lowest_v, highest_v, rail_low, rail_high));
+
+    // A common-mode step of 0.2 V, far beyond the wells' reach, puts both outputs on a rail
+    // with no differential output. Each must fire the restore after t_restore_s, long before
+    // the common-mode filter.
+    trigger_step(0.021, 0.2, restore_s + hold_s + 0.5e-3);
+    report(fired_after(rail_s, restore_s) && differential_s < 0 && lowest_v < rail_low, "rail_low_fire",
+      $sformatf("%0d fire after %.3f ms near a rail, t_restore_s %.3f ms; lowest output %.3f V, rail at %.3f V",
+      trigger_fires, rail_s * 1e3, restore_s * 1e3, lowest_v, rail_low));
+    trigger_step(0.021, 0.0, restore_s + hold_s + 0.5e-3);
+    report(fired_after(rail_s, restore_s) && differential_s < 0 && highest_v > rail_high, "rail_high_fire",
+      $sformatf("%0d fire after %.3f ms near a rail, t_restore_s %.3f ms; highest output %.3f V, rail at %.3f V",
+      trigger_fires, rail_s * 1e3, restore_s * 1e3, highest_v, rail_high));
+
+    // A common-mode step of 40 mV needs about 35 mV of trip point, a little more than the
+    // wells reach, so the common mode stays outside the window with the outputs clear of the
+    // rails. The trigger is armed and must fire once after t_cm_filter_s.
+    cm_step = 0.04;
+    trigger_settle;
+    trigger_step(0.021, cm_step, filter_s + hold_s + 0.5e-3);
+    report(fired_after(outside_s, filter_s) && rail_s < 0 && differential_s < 0, "cm_fire",
+      $sformatf("%0d fire after %.3f ms outside the window, t_cm_filter_s %.3f ms; common mode %.2f mV from vocm before it",
+      trigger_fires, outside_s * 1e3, filter_s * 1e3, common_v * 1e3));
+
+    // the same step again straight after the release, before the trigger has re-armed
+    trigger_step(0.021, 2.0 * cm_step, filter_s + 5e-3);
+    report(trigger_fires == 0 && common_v < -trigger_channel.v_window_low_v, "lockout",
+      $sformatf("%0d fires in %.1f ms with the common mode %.2f mV from vocm, window %.2f mV below",
+      trigger_fires, (filter_s + 5e-3) * 1e3, common_v * 1e3, trigger_channel.v_window_low_v * 1e3));
+
+    // back inside for t_arm_s, after which the same step trigger_fires again; the way back can
+    // reach a rail while the wells return, so any restore it trigger_fires is let run out first
+    trigger_step(0.021, cm_step, restore_s + hold_s + 1e-3);
+    trigger_settle;
+    trigger_step(0.021, 2.0 * cm_step, filter_s + hold_s + 0.5e-3);
+    report(fired_after(outside_s, filter_s) && rail_s < 0, "cm_rearmed",
+      $sformatf("%0d fire after %.3f ms outside the window, t_cm_filter_s %.3f ms", trigger_fires, outside_s * 1e3, filter_s * 1e3));
+
+    trigger_done = 1;
+  end
+
   initial begin
-    wait (main_done && edge_done);
+    wait (main_done && edge_done && trigger_done);
     if (failed > 0)
       $fatal(1, "tb_channel: %0d of %0d checks failed", failed, failed + passed);
     $display("tb_channel: all %0d checks passed", passed);

@@ -594,7 +594,7 @@ test transitions-empty {one sample fails} -body {
 test records-params {the typed parameters read back, with their noise densities} -body {
     set params [records::read_params [file join $cases model_tt.params]]
     list [dict get $params vn_white_v] [dict get $params vn_flicker_v] [dict size $params]
-} -result {60e-9 1.2e-6 23}
+} -result {60e-9 1.2e-6 35}
 
 test records-garbled {a value in the wrong units fails} -body {
     records::read_params [file join $cases model_garbled.params]
@@ -609,7 +609,7 @@ test records-quiet {the quiet copy has both densities at zero and the rest uncha
 } -body {
     set params [records::read_params [records::quiet_copy [file join $cases model_tt.params] $target]]
     list [dict get $params vn_white_v] [dict get $params vn_flicker_v] [dict get $params cin_f] [dict size $params]
-} -result {0 0 22e-12 23}
+} -result {0 0 22e-12 35}
 
 test records-quiet-missing {a file without the noise densities fails} -setup {
     set source [makeFile "vdd_v = 0.6\nvn_white_v = 1e-9\n" partial.params]

@@ -225,12 +225,88 @@ test model-log-missing-figure {a figure the run never printed fails} -body {
     model::figure [model::figures [case_text model_clean.log]] cin_i_re
 } -returnCodes error -match glob -result {*no cin_i_re*}
 
+# reset block and wells
+
+test model-reset-known {the reset block bench's figures in SI, each to its parameter} -body {
+    set values [model::reset_parameters [model::figures [case_text model_reset.log]]]
+    list [near [dict get $values t_poweron_s] 1.9446e-3] [near [dict get $values t_hold_s] 0.412e-3] \
+        [near [dict get $values v_window_high_v] 22.37e-3] [near [dict get $values v_window_low_v] 22.44e-3] \
+        [near [dict get $values t_cm_filter_s] 21.3e-3] [near [dict get $values t_arm_s] 10.7e-3] \
+        [near [dict get $values v_restore_v] 151.2e-3] [near [dict get $values t_restore_s] 2.05e-3] \
+        [near [dict get $values v_rail_high_v] 98.6e-3] [near [dict get $values v_rail_low_v] 101.4e-3] \
+        [dict size $values]
+} -result {1 1 1 1 1 1 1 1 1 1 10}
+
+test model-reset-missing {a bench that prints the older names fails, naming every figure it lacks} -body {
+    model::reset_parameters [model::figures [case_text model_reset_partial.log]]
+} -returnCodes error -result {the reset block bench printed no hold_ms, cm_filter_ms, arm_ms, restore_threshold_mv, restore_filter_ms, rail_high_mv, rail_low_mv}
+
+test model-reset-garbled {a figure with its unit typed after it fails} -body {
+    model::reset_parameters [model::figures [case_text model_reset_garbled.log]]
+} -returnCodes error -match glob -result {hold_ms is not a number*}
+
+test model-reset-negative {a negative window fails} -body {
+    set figures [model::figures [case_text model_reset.log]]
+    model::reset_parameters [dict replace $figures window_low_mv -22.44]
+} -returnCodes error -match glob -result {window_low_mv is not positive*}
+
+test model-poweron-known {a 10 ms ramp to 0.6 V that released at 7.9 ms after a 1.9 ms hold began at 0.36 V} -body {
+    near [model::poweron_level 7.9e-3 1.9e-3 10e-3 0.6] 0.36
+} -result 1
+
+test model-poweron-hold-order {release and hold swapped leave the ramp and fail} -body {
+    model::poweron_level 1.9e-3 7.9e-3 10e-3 0.6
+} -returnCodes error -match glob -result {*began outside its 10 ms ramp}
+
+test model-poweron-late {a hold that began after the ramp's end fails} -body {
+    model::poweron_level 12.5e-3 2e-3 10e-3 0.6
+} -returnCodes error -match glob -result {*began outside*}
+
+test model-poweron-garbled {a release that is no number fails} -body {
+    model::poweron_level {} 2e-3 10e-3 0.6
+} -returnCodes error -match glob -result {release is not a number*}
+
+test model-well-reach-both-orders {the lower end first, whichever end is given first} -body {
+    set low {0.2453 0.2452}
+    set high {0.3734 0.3735}
+    set one [model::well_reach $low $high 0.2939]
+    set other [model::well_reach $high $low 0.2939]
+    list [expr {$one eq $other}] [format %.4f [lindex $one 0]] [format %.4f [lindex $one 1]]
+} -result {1 -0.0487 0.0796}
+
+test model-well-reach-not-at-end {an end that moves with the drive fails} -body {
+    model::well_reach {0.2453 0.2403} {0.3734 0.3735} 0.2939
+} -returnCodes error -match glob -result {*moved by 5.00 mV*not at the end*}
+
+test model-well-reach-flat {ends that do not differ fail} -body {
+    model::well_reach {0.30 0.30} {0.3004 0.3004} 0.30
+} -returnCodes error -match glob -result {*less than 1 mV*}
+
+test model-well-reach-missing {an end with one trip point fails} -body {
+    model::well_reach {0.2453} {0.3734 0.3735} 0.2939
+} -returnCodes error -match glob -result {*needs two trip points*}
+
+test model-well-reach-garbled {a trip point that is no number fails} -body {
+    model::well_reach {0.2453 nan} {0.3734 0.3735} 0.2939
+} -returnCodes error -match glob -result {*not a number*}
+
 # parameter file and netlist lines
 
 test model-parameters-complete {every parameter is written, the seed as an integer} -body {
     set text [model::parameter_text [full_parameters]]
     list [llength [split [string trim $text] \n]] [regexp -line {^seed = 7$} $text] [regexp -line {^cf_f = 1.5e-12$} $text]
-} -result {23 1 1}
+} -result {35 1 1}
+
+test model-parameters-model {the parameter list is the one the model reads} -body {
+    set channel [open [file join $root model julvane_channel.sv] r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach {line name} [regexp -all -inline {\d+: return "(\w+)";} $text] {
+        lappend names $name
+    }
+    expr {$names eq [list {*}$model::parameters]}
+} -result 1
 
 test model-parameters-missing {a parameter left out fails} -body {
     model::parameter_text [dict remove [full_parameters] vn_flicker_v]

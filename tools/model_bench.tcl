@@ -25,11 +25,13 @@ proc write_text {path text} {
 
 # a copy of the deck in the run folder: core.spice becomes the corner's header and the cells,
 # a bare file name is one this script wrote in the run folder, and other paths are taken from
-# the deck's own folder
+# the deck's own folder. A block bench, which includes nothing and names its cells, gets the
+# header and the cells after its title line.
 proc prepare_deck {deck name} {
     global root run header netlist
     set folder [file dirname $deck]
     set lines {}
+    set cells 0
     foreach line [split [read_text $deck] \n] {
         if {![regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]} {
             lappend lines $line
@@ -37,6 +39,7 @@ proc prepare_deck {deck name} {
         }
         if {[string match */spice/core.spice $path] || $path eq "spice/core.spice"} {
             lappend lines ".include $header" ".include $netlist"
+            set cells 1
         } elseif {[string match */spice/channel.spice $path]} {
             set wanted [model::subcircuits [read_text [file join $root spice channel.spice]]]
             set have [model::subcircuits [read_text $netlist]]
@@ -57,13 +60,16 @@ proc prepare_deck {deck name} {
             lappend lines ".include [file normalize [file join $folder $path]]"
         }
     }
+    if {!$cells} {
+        set lines [linsert $lines 1 ".include $header" ".include $netlist"]
+    }
     set copy [file join $run $name.sp]
     write_text $copy [join $lines \n]
     return $copy
 }
 
-# one ngspice run; any error line, a non-zero exit or a missing figure voids the corner
-proc simulate {deck name names} {
+# one ngspice run; any error line or a non-zero exit voids the corner
+proc run_deck {deck name} {
     global run
     set copy [prepare_deck $deck $name]
     set log [file join $run $name.log]
@@ -76,7 +82,12 @@ proc simulate {deck name names} {
     if {[llength $errors]} {
         error "$name: [lindex $errors 0], see $log"
     }
-    set figures [model::figures $text]
+    return $text
+}
+
+# a run and the figures it must print
+proc simulate {deck name names} {
+    set figures [model::figures [run_deck $deck $name]]
     set result [dict create]
     foreach figure $names {
         dict set result $figure [model::figure $figures $figure]
@@ -140,10 +151,24 @@ proc main {} {
     lassign [model::noise_fit [measure::column $table frequency] [measure::column $table inoise_spectrum] \
         1 200 1000] white_power flicker_power
 
-    set figures [simulate [file join $benches transfer.sp] transfer \
-        {out_a_min_v out_a_max_v out_b_min_v out_b_max_v}]
+    # swing, and the inverters' own trip point at both supply ends
+    set figures [simulate [file join $benches transfer.sp] transfer {
+        out_a_min_v out_a_max_v out_b_min_v out_b_max_v
+        own_supply_low_v own_trip_low_v own_supply_high_v own_trip_high_v
+    }]
     lassign [model::swing [list [dict get $figures out_a_min_v] [dict get $figures out_b_min_v]] \
         [list [dict get $figures out_a_max_v] [dict get $figures out_b_max_v]]] vout_min vout_max
+    foreach name {own_supply_low_v own_trip_low_v own_supply_high_v own_trip_high_v} {
+        set $name [model::positive $name [dict get $figures $name]]
+    }
+
+    # the wells' reach of the trip point at the corner's supply
+    set figures [simulate [file join $benches dda.sp] dda \
+        {own_trip_v trip_up_v trip_up_twice_v trip_down_v trip_down_twice_v}]
+    lassign [model::well_reach \
+        [list [dict get $figures trip_up_v] [dict get $figures trip_up_twice_v]] \
+        [list [dict get $figures trip_down_v] [dict get $figures trip_down_twice_v]] \
+        [dict get $figures own_trip_v]] well_min well_max
 
     set figures [simulate [file join $benches gatepath.sp] gatepath {r_gate_a_ohm r_gate_b_ohm}]
     set paths [list [dict get $figures r_gate_a_ohm] [dict get $figures r_gate_b_ohm]]
@@ -151,12 +176,17 @@ proc main {} {
     lassign [model::input_noise $white_power $flicker_power $cin $cf $cgd $cp $paths $kelvin 1 200] \
         vn_white vn_flicker
 
-    set figures [simulate [file join $benches reset_hold.sp] reset_hold \
-        {t_hold_s rst_after_ramp_ratio rst_end_ratio}]
-    if {[dict get $figures rst_after_ramp_ratio] < 0.5 || [dict get $figures rst_end_ratio] > 0.5} {
-        error "reset_hold: rst is not high after the ramp and low at the end"
+    # thresholds and times from the reset block's own bench
+    set reset [model::reset_parameters [model::figures [run_deck [file join $root benches blocks reset.sp] reset]]]
+
+    # power-on level, from a ramp slow against the power-on hold
+    set figures [simulate [file join $benches poweron.sp] poweron \
+        {ramp_s supply_v release_s rst_before_ratio rst_end_ratio}]
+    if {[dict get $figures rst_before_ratio] < 0.5 || [dict get $figures rst_end_ratio] > 0.5} {
+        error "poweron: rst is not high before the release and low at the end"
     }
-    set t_hold [model::positive t_hold_s [dict get $figures t_hold_s]]
+    set poweron [model::poweron_level [dict get $figures release_s] [dict get $reset t_poweron_s] \
+        [dict get $figures ramp_s] [dict get $figures supply_v]]
 
     # the channel, as the ac bench drives it
     set figures [simulate [file join $benches channel.sp] channel {rst_op_mv cload_f gain_re gain_im}]
@@ -166,17 +196,19 @@ proc main {} {
     set cload [model::positive cload_f [dict get $figures cload_f]]
     set channel_gain [model::db [measure::cabs [complex $figures gain]]]
 
-    # the reset block's design values, not simulated here: the fast restore's filter (about 5.4 pF
-    # emptied by 16 units in about 2 ms) and its pairs' balance at about 150 mV of differential output,
-    # as the block's schematic notes them, the 100 mV rail margin, and the middle of the 20 to 25 mV
-    # re-fire window
-    set values [dict create vdd_v $vdd vocm_v $vocm cin_f $cin cf_f $cf cp_f $cp cgd_f $cgd a0 $a0 \
-        gm_s $gm cout_f $cout cload_f $cload r_gate_ohm $r_gate r_electrode_ohm $r_electrode \
+    set values [dict merge [dict create vdd_v $vdd vocm_v $vocm cin_f $cin cf_f $cf cp_f $cp cgd_f $cgd \
+        a0 $a0 gm_s $gm cout_f $cout cload_f $cload r_gate_ohm $r_gate r_electrode_ohm $r_electrode \
         c_electrode_f $c_electrode vout_min_v $vout_min vout_max_v $vout_max vn_white_v $vn_white \
-        vn_flicker_v $vn_flicker t_hold_s $t_hold t_restore_s 2e-3 v_restore_v 0.15 v_rail_v 0.1 \
-        v_refire_v 0.0225 seed $seed]
+        vn_flicker_v $vn_flicker supply_low_v $own_supply_low_v trip_own_low_v $own_trip_low_v \
+        supply_high_v $own_supply_high_v trip_own_high_v $own_trip_high_v well_min_v $well_min \
+        well_max_v $well_max v_poweron_v $poweron seed $seed] $reset]
     set params [file join $run model.params]
     write_text $params "# julvane channel model parameters at $corner, written by tools/model_bench.tcl\n[model::parameter_text $values]"
+
+    # the gain probe reads the gain with no noise
+    set quiet [file join $run quiet.params]
+    write_text $quiet "# the same with no noise, for the gain probe\n[model::parameter_text \
+        [dict replace $values vn_white_v 0 vn_flicker_v 0]]"
 
     # the model's own gain probe
     foreach file {julvane_channel.sv gain_probe.sv} {
@@ -190,7 +222,7 @@ proc main {} {
             [file join $models gain_probe.sv] >& $log} message]} {
         error "iverilog failed ($message), see $log"
     }
-    if {[catch {exec vvp -n $image +params=$params >& $log} message]} {
+    if {[catch {exec vvp -n $image +params=$quiet >& $log} message]} {
         set first [lindex [split [string trim [read_text $log]] \n] 0]
         error "gain probe failed ($message): $first, see $log"
     }
@@ -212,7 +244,14 @@ proc main {} {
     puts [format "vout_max_mv = %.5g" [expr {1e3*$vout_max}]]
     puts [format "vn_white_nv = %.4g" [expr {1e9*$vn_white}]]
     puts [format "vn_flicker_nv = %.4g" [expr {1e9*$vn_flicker}]]
-    puts [format "t_hold_ms = %.4g" [expr {1e3*$t_hold}]]
+    puts [format "trip_own_low_mv = %.2f" [expr {1e3*$own_trip_low_v}]]
+    puts [format "trip_own_high_mv = %.2f" [expr {1e3*$own_trip_high_v}]]
+    puts [format "well_min_mv = %.2f" [expr {1e3*$well_min}]]
+    puts [format "well_max_mv = %.2f" [expr {1e3*$well_max}]]
+    puts [format "poweron_level_mv = %.1f" [expr {1e3*$poweron}]]
+    foreach {figure parameter factor} $model::reset_figures {
+        puts [format "%s = %.4g" $figure [expr {[dict get $reset $parameter]/$factor}]]
+    }
 }
 
 if {[catch main message]} {

@@ -8,7 +8,23 @@ namespace eval model {
     variable parameters {
         vdd_v vocm_v cin_f cf_f cp_f cgd_f a0 gm_s cout_f cload_f r_gate_ohm
         r_electrode_ohm c_electrode_f vout_min_v vout_max_v vn_white_v vn_flicker_v
-        t_hold_s t_restore_s v_restore_v v_rail_v v_refire_v seed
+        supply_low_v trip_own_low_v supply_high_v trip_own_high_v well_min_v well_max_v
+        v_poweron_v t_poweron_s t_hold_s v_window_high_v v_window_low_v t_cm_filter_s t_arm_s
+        v_restore_v t_restore_s v_rail_high_v v_rail_low_v seed
+    }
+
+    # the reset block bench's figures, each with the parameter it gives and the factor to SI
+    variable reset_figures {
+        t_release_ms t_poweron_s 1e-3
+        hold_ms t_hold_s 1e-3
+        window_high_mv v_window_high_v 1e-3
+        window_low_mv v_window_low_v 1e-3
+        cm_filter_ms t_cm_filter_s 1e-3
+        arm_ms t_arm_s 1e-3
+        restore_threshold_mv v_restore_v 1e-3
+        restore_filter_ms t_restore_s 1e-3
+        rail_high_mv v_rail_high_v 1e-3
+        rail_low_mv v_rail_low_v 1e-3
     }
 }
 
@@ -255,6 +271,70 @@ proc model::gate_path {resistances} {
         }
     }
     return $lowest
+}
+
+# reset block
+
+# every figure of the reset block bench, each positive; all that are missing are named at once
+proc model::reset_parameters {figures} {
+    variable reset_figures
+    set missing {}
+    foreach {figure parameter factor} $reset_figures {
+        if {![dict exists $figures $figure]} {
+            lappend missing $figure
+        }
+    }
+    if {[llength $missing]} {
+        error "the reset block bench printed no [join $missing {, }]"
+    }
+    set result [dict create]
+    foreach {figure parameter factor} $reset_figures {
+        dict set result $parameter [expr {$factor*[positive $figure [dict get $figures $figure]]}]
+    }
+    return $result
+}
+
+# The model starts its power-on hold when the supply reaches the power-on level. On a ramp
+# from 0 to supply over ramp seconds that released at release seconds, the hold therefore
+# began at release - hold, where the ramp stood at the level.
+proc model::poweron_level {release hold ramp supply} {
+    foreach name {release hold ramp supply} {
+        positive $name [set $name]
+    }
+    set start [expr {$release - $hold}]
+    if {$start <= 0 || $start >= $ramp} {
+        error [format "the slow ramp released at %.4g ms, so a hold of %.4g ms began outside its %.4g ms ramp" \
+            [expr {1e3*$release}] [expr {1e3*$hold}] [expr {1e3*$ramp}]]
+    }
+    expr {$supply*$start/$ramp}
+}
+
+# wells
+
+# The wells' reach as the lowest and highest shift of the trip point from the inverters' own.
+# Each end is a pair of trip points, the dda driven once and twice as far, which must agree
+# within 2 mV to show that the end was reached.
+proc model::well_reach {one other own} {
+    number own $own
+    set ends {}
+    foreach end [list $one $other] {
+        if {[llength $end] != 2} {
+            error "each end of the wells' range needs two trip points, not '$end'"
+        }
+        lassign $end first second
+        number "trip point" $first
+        number "trip point" $second
+        if {abs($second - $first) > 2e-3} {
+            error [format "the trip point moved by %.2f mV between the two drives, so the dda is not at the end of its range" \
+                [expr {1e3*abs($second - $first)}]]
+        }
+        lappend ends $second
+    }
+    lassign $ends one other
+    if {abs($one - $other) < 1e-3} {
+        error "the trip point moves by less than 1 mV across the wells' range"
+    }
+    list [expr {min($one, $other) - $own}] [expr {max($one, $other) - $own}]
 }
 
 # gain

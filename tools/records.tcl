@@ -193,7 +193,7 @@ proc records::document {path run distortion output_rms restore} {
     append text "   * - Back to the linear range, outputs alone\n     - [format %.3f [expr {1000.0*$linear}]] ms\n"
     append text "   * - Back to the linear range with rst low\n     - [format %.3f [expr {1000.0*$released}]] ms\n"
     append text "\nThe linear range is a differential output under 50 mV with each output 0.1 V from a rail. "
-    append text "During the hold both outputs sit at vocm, so the outputs alone read as linear from the fire on, which is how the transistor recovery bench reads its record.\n"
+    append text "During the hold both outputs sit at the trip point, which the wells bring to vocm where they reach it, so the outputs alone read as linear from the fire on, which is how the transistor recovery bench reads its record.\n"
     return $text
 }
 

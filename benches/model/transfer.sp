@@ -1,4 +1,4 @@
-julvane model: output swing of the core's inverters, gates driven apart at dc
+julvane model: output swing of the core's inverters, and the inverters' own trip point at both supply ends
 .include ../../spice/core.spice
 
 vdd vdd 0 {vdd}
@@ -12,8 +12,25 @@ vapart apart 0 0
 bga ga 0 v=v(vdd)/2 + v(apart)
 bgb gb 0 v=v(vdd)/2 - v(apart)
 
+* a second pair on its own supply, each gate on its output and the wells on their rails
+vown own 0 0.55
+xown owna ownb owna ownb 0 own 0 own 0 ota
+
 .control
 set num_threads=1
+op
+let tmp = v(own)
+echo "own_supply_low_v = $&tmp"
+let tmp = (v(owna) + v(ownb))/2
+echo "own_trip_low_v = $&tmp"
+alter vown dc = 0.65
+op
+let tmp = v(own)
+echo "own_supply_high_v = $&tmp"
+let tmp = (v(owna) + v(ownb))/2
+echo "own_trip_high_v = $&tmp"
+alter vown dc = 0.55
+
 op
 let half = v(vdd)/2
 dc vapart $&half -$&half -0.005

@@ -45,7 +45,7 @@ module restore_top;
       #(STEP_NS);
       sample;
     end
-    for (index = 0; rst && index * STEP_S < 10.0 * channel.t_hold_s; index++) begin
+    for (index = 0; rst && index * STEP_S < 2.0 * channel.t_poweron_s + 1e-3; index++) begin
       #(STEP_NS);
       sample;
     end

@@ -41,7 +41,7 @@ module thd_top;
       vdd = channel.vdd_v * index / 100.0;
       #(STEP_NS);
     end
-    for (index = 0; rst && index * STEP_S < 10.0 * channel.t_hold_s; index++)
+    for (index = 0; rst && index * STEP_S < 2.0 * channel.t_poweron_s + 1e-3; index++)
       #(STEP_NS);
     if (rst)
       $fatal(1, "thd_top: rst still high after the supply ramp");

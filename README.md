@@ -110,28 +110,64 @@ Core is drawn in Magic by `layout/core.tcl` with the kit's device generators, an
 
 The parameters come from the file that the plusarg `+params=FILE` names, one `name = value` line each in SI units, with `#` starting a comment line. Every name below must be given exactly once. A missing file, a missing, repeated or unknown name, a value that is not a plain number, and a value out of range stop the run with `$fatal`, as does an output that is not a number or unknown.
 
-| Name | Meaning |
-|---|---|
-| vdd_v, vocm_v | supply, and the output common mode that the loop holds (vmid at the corner) |
-| cin_f, cf_f | input and feedback capacitor of one half |
-| cp_f, cgd_f | gate capacitance to AC ground, and gate to output of one inverter |
-| a0, gm_s | inverter gain magnitude at 40 Hz, and its transconductance |
-| cout_f, cload_f | inverter's own output capacitance, and the load per output |
-| r_gate_ohm | gate-to-output resistance, at gmin 1e-18 |
-| r_electrode_ohm, c_electrode_f | electrode model |
-| vout_min_v, vout_max_v | ends of the inverter's transfer curve |
-| vn_white_v, vn_flicker_v | differential input-referred noise, density squared vn_white_v^2 + vn_flicker_v^2/f |
-| t_hold_s, t_restore_s | reset hold, and how long a trigger must persist |
-| v_restore_v, v_rail_v, v_refire_v | differential overload, rail margin and common-mode window |
-| seed | noise seed, an integer |
+| Name | Meaning | Model bench deck |
+|---|---|---|
+| vdd_v, vocm_v | supply, and the output common mode that the loop holds (vmid at the corner) | corner, `ota.sp` |
+| cin_f, cf_f | input and feedback capacitor of one half | `capacitors.sp` |
+| cp_f, cgd_f | gate capacitance to AC ground, and gate to output of one inverter | `ota.sp` |
+| a0, gm_s | inverter gain magnitude at 40 Hz, and its transconductance | `ota.sp` |
+| cout_f, cload_f | inverter's own output capacitance, and the load per output | `ota.sp`, `channel.sp` |
+| r_gate_ohm | gate-to-output resistance, at gmin 1e-18 | `gatepath.sp` |
+| r_electrode_ohm, c_electrode_f | electrode model | `capacitors.sp` |
+| vout_min_v, vout_max_v | ends of the inverter's transfer curve | `transfer.sp` |
+| vn_white_v, vn_flicker_v | differential input-referred noise, density squared vn_white_v^2 + vn_flicker_v^2/f | `ota.sp`, `gatepath.sp` |
+| supply_low_v, trip_own_low_v | a supply, and the inverters' own trip point there with the wells on their rails | `transfer.sp` |
+| supply_high_v, trip_own_high_v | the same at a second, higher supply | `transfer.sp` |
+| well_min_v, well_max_v | the wells' reach, as the lowest and highest shift of the trip point from the inverters' own at vdd_v | `dda.sp` |
+| v_poweron_v | supply at which the power-on hold starts | `poweron.sp` |
+| t_poweron_s | power-on hold | reset block bench (t_release_ms) |
+| t_hold_s | hold of each later fire | reset block bench (hold_ms) |
+| v_window_high_v, v_window_low_v | common-mode window above and below vocm | reset block bench (window_high_mv, window_low_mv) |
+| t_cm_filter_s | time outside the window that fires the common-mode trigger | reset block bench (cm_filter_ms) |
+| t_arm_s | time inside the window after a release that arms the common-mode trigger | reset block bench (arm_ms) |
+| v_restore_v, t_restore_s | differential output that fires the fast restore, and for how long | reset block bench (restore_threshold_mv, restore_filter_ms) |
+| v_rail_high_v, v_rail_low_v | distance from vdd and from vss at which an output fires the fast restore | reset block bench (rail_high_mv, rail_low_mv) |
+| seed | noise seed, an integer | corner's seed |
 
-The divider and the transfer curve scale with the supply. rst is high until the supply reaches 90% of vdd_v and for t_hold_s after that, and while it is high each gate is held at its output and both outputs at the common mode. After the release, rst fires again for t_hold_s when the differential output exceeds v_restore_v or either output is within v_rail_v of a rail, or when the output common mode is more than v_refire_v from vocm, each for t_restore_s without a break. After a fire by the common mode, that trigger is locked out until the common mode has been inside the window once. The wells are an integrator that moves both trip points within the supply and crosses over at a third of the differential closed-loop bandwidth. The output cannot leave the range of the transfer curve. The input-referred noise is added differentially at the pins behind the electrode model, as white draws and a bank of 14 first-order sections from 10 mHz up, two a decade, drawn from the seed about every 16 us and held. There is no noise when both densities are zero.
+The divider and the ends of the transfer curve scale with the supply. The inverters' own trip point is taken as a straight line through the two supplies, and the wells add a shift to it that they keep between well_min_v and well_max_v. Out of a hold the wells integrate the output common mode's error and cross over at a third of the differential closed-loop bandwidth. During a hold each gate and its output sit at the trip point, and the wells bring the trip point to vocm as far as they reach, so a channel whose trip point the wells cannot reach keeps its common mode off vocm after the release.
 
-`model/gain_probe.sv` prints `model_gain_db`, the gain of a 2 mVpp differential tone at 40 Hz read over four periods after two, for the model bench. `make model-test` runs `model/tb_channel.sv` on `tests/cases/model_tt.params`, which prints a PASS or FAIL line per check and stops with `$fatal` on any failure. It checks the release after the supply ramp, the common mode at vocm_v at rest, after a 40 Hz tone and 2 ms after a 20 mV common-mode electrode step, the 40 Hz gain and phase against the closed form of the model's equations within 0.02 dB and 0.2 degrees, both -3 dB points within 3% of the closed form, clipping of a 1 Vpp 400 Hz input inside the transfer curve's range with the gain below a quarter of its small-signal value, and the fire and the return to the linear range after a 300 mV differential electrode step (within 0.2 ms of t_restore_s, and from t_restore_s + t_hold_s to 0.5 ms after). The band edges run on a second channel with a copy of the parameters that has no noise and r_gate_ohm at 1e9, because the typical high-pass corner near 8 mHz has a period of two minutes. The target then requires a missing parameter file, `tests/cases/model_garbled.params` and a not-a-number input to stop the model with a non-zero exit.
+rst is high while the supply is below v_poweron_v and for t_poweron_s after it has reached it. After the release, rst is high for t_hold_s on each fire of one of two triggers.
+
+- The fast restore fires when the differential output has been beyond v_restore_v, or either output within v_rail_low_v of vss or v_rail_high_v of vdd, for t_restore_s without a break. It is never locked out.
+- The common-mode trigger fires when the output common mode has been more than v_window_high_v above or v_window_low_v below vocm for t_cm_filter_s without a break. It is armed only once the common mode has been inside the window for t_arm_s without a break after a release. Every hold, the power-on hold included, leaves it unarmed, and no time during a hold counts.
+
+The output cannot leave the range of the transfer curve. The input-referred noise is added differentially at the pins behind the electrode model, as white draws and a bank of 14 first-order sections from 10 mHz up, two a decade, drawn from the seed about every 16 us and held. There is no noise when both densities are zero.
+
+The model bench (`tools/model_bench.tcl`) runs its own decks in `benches/model/` and the reset block bench (`benches/blocks/reset.sp`) on the corner's netlist, and writes `model.params` in its run folder. A missing figure, an ngspice error or a failed run stops it with a non-zero exit, and it names every figure that the reset block bench did not print. The transfer deck runs a second pair of inverters with each gate on its output and the wells on their rails at 0.55 and 0.65 V. The dda deck ties each gate of the core to its output and holds the DDA's sense pins 0.1 and 0.2 V above and below vcm. Each end of the reach must agree within 2 mV between the two offsets. The power-on deck ramps the supply and iref over 10 ms into the bias and reset blocks, and the level is the ramp's value t_poweron_s before the release. The power-on hold is then counted from the level crossing in the model and from the ramp's end in the reset block bench, which differ by less than that bench's ramp.
+
+`model/gain_probe.sv` prints `model_gain_db`, the gain of a 2 mVpp differential tone at 40 Hz read over four periods after two. It stops with `$fatal` on parameters with noise, so the model bench and `make model-test` run it on copies with both densities at zero, and the gain has no noise floor.
+
+`make model-test` runs `model/tb_channel.sv` on `tests/cases/model_tt.params`, which prints a PASS or FAIL line per check and stops with `$fatal` on any failure. Three channels run side by side.
+
+| Channel | Parameters | Checks |
+|---|---|---|
+| main | `+params` | release at the supply's crossing of v_poweron_v plus t_poweron_s within two steps; common mode at vocm_v at rest, after a 40 Hz tone and 2 ms after a 20 mV common-mode electrode step; 40 Hz gain and phase against the closed form of the model's equations within 0.02 dB and 0.2 degrees; clipping of a 1 Vpp 400 Hz input inside the transfer curve's range, with the gain below a quarter of its small-signal value; fire and return to the linear range after a 300 mV differential electrode step |
+| edge | `+edge_params`, no noise, r_gate_ohm at 1e9, vdd_v at 0.65 V | release at supply_low_v, below 90% of vdd_v; both -3 dB points within 3% of the closed form |
+| trigger | `+params` | each trigger fires once, after its own condition has held for its filter time within two steps: a 21 mV differential step (overload, outputs clear of the rails, common mode inside), 0.2 V common-mode steps up and down (each rail, no differential output) and a 40 mV common-mode step just beyond the wells' reach (common-mode trigger); the same step again within t_arm_s of the release never fires with the common mode outside; after t_arm_s back inside it fires again |
+
+The band edges run on their own channel because the typical high-pass corner near 8 mHz has a period of two minutes. The target then requires a missing parameter file, `tests/cases/model_garbled.params` and a not-a-number input to stop the model with a non-zero exit, and the gain probe to stop on parameters with noise. `tests/model_breaks.tcl` writes five deliberately broken copies of the model into `build/model`, and the testbench, run on the trigger channel alone (`+triggers_only`), must stop on each with its own message.
+
+| Copy | Break | Message |
+|---|---|---|
+| no_cm_trigger | the common-mode filter never counts | FAIL cm_fire |
+| no_differential | the restore has no differential term | FAIL overload_fire |
+| no_rails | the restore has no rail terms | FAIL rail_low_fire |
+| no_lockout | the common-mode trigger is always armed | FAIL lockout |
+| unknown_rst | each fire drives rst to x, and the model's own check of rst is taken out | tb_channel: output is not a number or unknown |
 
 `make records PARAMS=FILE RUN=TEXT` runs the long records on the model and writes `build/records.rst`, which names the parameter file and the run that wrote it. It holds the gain and harmonics 2 to 5 at 40 Hz for 0.5 to 20 mVpp (with the noise densities at zero), the input-referred noise from 1 to 200 Hz estimated from a 10 s record, and the rst fires and the return to the linear range after a 300 mV electrode step. It takes about two minutes.
 
-The inverter's current saturates with F, at (gm/a0)(vout_max_v - vocm_v), so the model slews where a transistor inverter in weak inversion would not. Near the low-pass corner the gate carries about a tenth of the output, and the edge checks therefore use tones of 0.1 mV. At the release the model puts the common mode at vocm exactly, so the lockout clears on the first step after a fire, and a common mode that the wells cannot hold reaches a rail and trips the overload at the same time. The testbench does not isolate the common-mode trigger or the lockout.
+The inverter's current saturates with F, at (gm/a0)(vout_max_v - vocm_v), so the model slews where a transistor inverter in weak inversion would not. Near the low-pass corner the gate carries about a tenth of the output, and the edge checks therefore use tones of 0.1 mV. The wells' rate is derived from gm and the capacitances, not measured from the loop_cm crossover, and the wells' reach is taken at vdd_v alone and kept as a shift of the own trip point at other supplies.
 
 ## Limits of the simulation
 
