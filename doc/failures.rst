@@ -203,3 +203,13 @@ Well check passed its own planted fault
 ---------------------------------------
 
 The first summary line of ``tools/wellcheck.tcl`` on a clean netlist ended in "no floating well". The fault entry of the deleted deep n-well via asks for the text "floating well" from ``make wellcheck``, and signoff refused the entry because the clean copy printed it too. The summary now ends in "every well tied", and the fault is caught.
+
+Model reset from typed thresholds
+---------------------------------
+
+The model's testbench passed copies of the model that never fired on the common mode, never set the lockout, never saw the common mode outside, or had no rail terms in the overload, because its one restore case, a 300 mV differential step, sets every trigger at once. The model started its power-on timer at 90% of the corner's own vdd, so with ff_hot parameters (vdd_v 0.65 V) on a 0.55 V supply it never released, and its thresholds and filter times were typed, the same at every corner. The model now reads every reset figure from the reset block bench, the power-on level from a slow ramp of the reset block, the inverters' own trip point at 0.55 and 0.65 V and the wells' reach from decks of the model bench. The testbench has a channel of its own for the triggers, one case for each, and ``make model-test`` requires it to stop on a deliberately broken copy of the model for each trigger, the rail terms, the lockout and an unknown rst.
+
+Trigger checks timed from the step
+----------------------------------
+
+The first rail checks on the trigger channel read fires 2.21 and 2.20 ms after 0.2 V common-mode steps, against a t_restore_s of 2 ms and a margin of 0.2 ms. The model's inverter current saturates, so the outputs took about 0.2 ms to slew into the rail band, and the filter counted from there. Each trigger check now times the fire from the start of its own condition, which must have held for the filter time within two steps, and the rail checks read 1.999 ms.
