@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 LAYOUT_DIR := build/layout
 LAYOUT_CELLS := ota dda core
-CELLS := ota dda bias reset pseudores
+CELLS := ota dda bias pseudores reset_timer reset_pump reset_window reset_differential reset_rails reset_restore reset_common
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -24,7 +24,7 @@ PLATES_CAPACITOR := ^C[^ ]* (vnw xdda_zero|xdda_zero vnw) [^ ]+$$
 MODEL_DIR := build/model
 MODEL_PARAMS := tests/cases/model_tt.params
 
-.PHONY: all netlists layout layout-png sim test unit model-test wellcheck records signoff skew-table crossings plots mim-plates reset-schematic clean
+.PHONY: all netlists layout layout-png sim test unit model-test wellcheck records signoff skew-table crossings plots mim-plates clean
 
 all: netlists
 
@@ -149,9 +149,6 @@ records:
 	@test -n "$(PARAMS)" -a -n "$(RUN)" || { echo "usage: make records PARAMS=FILE RUN='the run that wrote it'"; exit 1; }
 	@mkdir -p build
 	tclsh tools/records.tcl $(PARAMS) "$(RUN)" build/records.rst
-
-reset-schematic:
-	tclsh xschem/reset_sch.tcl xschem
 
 skew-table: netlists
 	tclsh tools/skew_table.tcl > doc/skew_table.rst
