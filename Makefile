@@ -10,9 +10,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-BENCHES := ac noise cmrr loop_dm loop_cm startup drift swing recovery gatepath power function thd
+BENCHES := ac noise cmrr loop_dm loop_cm startup startup_vdd drift drift_end swing mains_cm recovery gatepath power function thd model
 CROSSINGS := ff_hot_055,ss_cold_065,sf_cold_055,sf_cold_065,sf_hot_055,sf_hot_065,fs_cold_055,fs_cold_065,fs_hot_055,fs_hot_065,ss_cold_passives_low,ff_hot_passives_high
-CROSSING_RUN := signoff sim sweeps/crossings.toml startup function ac loop_cm --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
+CROSSING_RUN := signoff sim sweeps/crossings.toml startup startup_vdd function ac loop_cm --corner $(CROSSINGS) --samples 0 -j 8 --out build/crossings
 PLOT_BENCHES := plot_ac plot_noise plot_loop_dm plot_loop_cm plot_startup plot_restore
 PLOT_RUN := signoff sim sweeps/plots.toml $(PLOT_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/extracted
 PLOT_SCHEMATIC_RUN := signoff sim sweeps/plots.toml plot_ac --schematic --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/plots/schematic
@@ -43,9 +43,10 @@ $(LAYOUT_DIR)/%.gds: layout/core.tcl
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_DIR)/core.gds core doc/core_layout.png
 
-sim: netlists
+# one run folder a bench, since signoff sim empties its folder first
+sim: netlists layout
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/julvane.toml $$bench --corner $(CORNER) --samples 0 || exit 1; \
+	  signoff sim signoff/julvane.toml $$bench --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)/$$bench || exit 1; \
 	done
 
 unit:
@@ -98,7 +99,9 @@ reset-schematic:
 	tclsh xschem/reset_sch.tcl xschem
 
 skew-table: netlists
-	tclsh tools/skew_table.tcl > doc/skew_table.rst
+	@mkdir -p build
+	tclsh tools/skew_table.tcl > build/skew_table.rst
+	mv build/skew_table.rst doc/skew_table.rst
 
 # the record is written even where a crossing misses a row, since listing those is its purpose
 crossings: netlists

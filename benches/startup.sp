@@ -1,4 +1,4 @@
-julvane startup: output common mode 10 ms after a 100 us supply ramp, electrodes at vdd and at 0 V
+julvane startup: output common mode 10 ms after a 100 us supply ramp, electrodes at 0 V
 .include ../spice/core.spice
 .include ../spice/channel.spice
 .include fixture.spice
@@ -8,8 +8,8 @@ vdd vdd 0 pwl(0 0 100u {vdd})
 * at t=0 land on a false state with vbn at -0.58 V (ss_cold, mismatch sample 22)
 iref vdd iref pwl(0 0 100u 100n)
 
-vp sp 0 {vdd}
-vn sn 0 {vdd}
+vp sp 0 0
+vn sn 0 0
 xep sp inp electrode
 xen sn inn electrode
 xchannel inp inn outp outn iref vmid vdd 0 channel
@@ -21,28 +21,21 @@ cloadn outn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let level = @vp[dc]
-echo "run vocm_error_mv" > worst.txt
 
 * gates and wells settle through leakage only, so gmin must not stand in for it
-foreach electrodes $&level 0
-  alter vp dc = $electrodes
-  alter vn dc = $electrodes
-  * gear integration and steps of at most 2 us, because trapezoidal steps at a reset hold and 10 us steps
-  * at ff_hot landed on false solutions of the poly resistor model, whose resistance turns negative beyond
-  * about 1 kV. The KLU solver is used because the default one took 25 times longer at tt.
-  option gmin=1e-18 method=gear klu noopiter
-  tran 10u 10m 0 2u
-  let vocm = (v(outp) + v(outn))/2
-  let error = 1000*(vocm - v(vdd)/2)
-  meas tran error_at_end find error at=10m
-  echo "$electrodes $&error_at_end" >> worst.txt
-  let rst = v(xchannel.rst)
-  let supply = v(vdd)
-  wrdata rst_{$electrodes}.txt rst supply
-end
+* gear integration and steps of at most 2 us, because trapezoidal steps at a reset hold and 10 us steps
+* at ff_hot landed on false solutions of the poly resistor model, whose resistance turns negative beyond
+* about 1 kV. The KLU solver is used because the default one took 25 times longer at tt.
+option gmin=1e-18 method=gear klu noopiter
+tran 10u 10m 0 2u
 
-* reset timer, reference and wells of the last run, electrodes at 0 V
+let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
+meas tran vocm_error_mv find error at=10m
+let rst = v(xchannel.rst)
+let supply = v(vdd)
+wrdata rst_record.txt rst supply
+
+* reset timer, reference and wells
 let threshold = v(vdd)/2
 * from 0.2 ms, after the ramp, since at its start rst sits a hair above half a supply still near zero
 meas tran rst_fall when rst=threshold fall=1 from=0.2m
@@ -51,6 +44,8 @@ echo "t_release_ms = $&t_release_ms"
 meas tran rst_hold_v max rst from=0.2m to=1m
 let gate_error = 1000*abs(v(xchannel.ga) - v(outn))
 meas tran gate_settle_mv find gate_error at=$&rst_fall
+let vcm_error = 1000*abs(v(xchannel.vcm) - v(vdd)/2)
+meas tran vcm_release_mv find vcm_error at=$&rst_fall
 let vmid_error = 1000*abs(v(vmid) - v(vdd)/2)
 meas tran vmid_error_mv find vmid_error at=10m
 meas tran vpw_v find v(xchannel.xcore.vpw) at=10m

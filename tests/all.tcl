@@ -197,34 +197,77 @@ test post-thd {harmonic-free output reads near zero, 2% second reads 2} -setup {
     list [expr {[figure [run_post thd $clean] thd_pct] < 0.01}] [expr {abs([figure [run_post thd $bent] thd_pct] - 2.0) < 0.02}]
 } -result {1 1}
 
-# worst of two
+# gain under mains
 
-test worst-both-orders {the larger magnitude wins in either order} -body {
-    list [measure::worst {3.0 -5.0}] [measure::worst {-5.0 3.0}] [measure::worst {12.0 4.0}] [measure::worst {4.0 12.0}]
-} -result {-5.0 -5.0 12.0 12.0}
+test gain-at-known {the gain at the asked frequency, wherever its row is} -body {
+    list [measure::gain_at {10 40 100} {9.0 9.5 8.0} 40] [measure::gain_at {40.0} {9.5} 40]
+} -result {9.5 9.5}
 
-test worst-empty {nothing to compare fails} -body {
-    measure::worst {}
-} -returnCodes error -match glob -result {*nothing*}
+test gain-at-missing {a table without the frequency fails} -body {
+    measure::gain_at {10 100} {9.0 8.0} 40
+} -returnCodes error -match glob -result {*no gain at 40*}
 
-test post-worst {the startup figure is the worse of two runs} -setup {
-    set path [makeFile "run vocm_error_mv\n0 4.0\n1 11.5\n" worst.txt]
-    set reversed [makeFile "run vocm_error_mv\n0 11.5\n1 4.0\n" reversed.txt]
+test gain-at-zero {a zero gain fails} -body {
+    measure::gain_at {40} {0.0} 40
+} -returnCodes error -match glob -result {*gain of 0.0*}
+
+test shift-both-orders {a factor of 2 reads 6.02 dB, and 10 against 9 reads 0.915 dB, either way round} -body {
+    list [format %.4f [measure::shift_db 20.0 10.0]] [format %.4f [measure::shift_db 10.0 20.0]] \
+        [format %.4f [measure::shift_db 10.0 9.0]] [format %.4f [measure::shift_db 9.0 10.0]]
+} -result {6.0206 6.0206 0.9151 0.9151}
+
+test shift-negative {a negative gain fails} -body {
+    measure::shift_db -10.0 10.0
+} -returnCodes error -match glob -result {*gains of*}
+
+# inverted 10x gain at 40 Hz under 50 mV of 50 Hz, which four periods of 40 Hz reject
+proc write_mains_tone {name} {
+    set path [makeFile {} $name]
+    write_tone $path {{time} {expr {0.3 - 0.01*sin(2*acos(-1)*40*$time) + 0.05*sin(2*acos(-1)*50*$time)}}}
+    return $path
+}
+
+test post-shift-known {a 10x tone under mains reads 20 dB, no shift against 10, 0.915 dB against 9 and 6.02 dB against 20} -setup {
+    set tone [write_mains_tone mains_tone.txt]
+    set same [makeFile "frequency gain\n40 10.0\n" ac_same.txt]
+    set below [makeFile "frequency gain\n40 9.0\n" ac_below.txt]
+    set above [makeFile "frequency gain\n10 3.0\n40 20.0\n" ac_above.txt]
 } -body {
-    list [figure [run_post worst vocm_error_mv $path] vocm_error_mv] [figure [run_post worst vocm_error_mv $reversed] vocm_error_mv]
-} -result {11.500 11.500}
+    set text [run_post shift 40 4 $tone $same]
+    list [format %.3f [figure $text tone_gain_db]] [expr {[figure $text gain_shift_db] < 0.001}] \
+        [figure [run_post shift 40 4 $tone $below] gain_shift_db] [figure [run_post shift 40 4 $tone $above] gain_shift_db]
+} -result {20.000 1 0.9151 6.0206}
 
-test post-worst-one-run {a bench that runs once gives that run's magnitude} -setup {
-    set path [makeFile "run vocm_error_mv\n0.6 -7.25\n" one.txt]
+test post-shift-no-ac {a missing small-signal table fails} -setup {
+    set tone [write_mains_tone mains_tone.txt]
 } -body {
-    figure [run_post worst vocm_error_mv $path] vocm_error_mv
-} -result 7.250
+    run_post shift 40 4 $tone [file join [temporaryDirectory] absent_ac.txt]
+} -returnCodes error -match glob -result {*no table at*}
 
-test post-worst-no-run {a table of runs with no row fails} -setup {
-    set path [makeFile "run vocm_error_mv\n" none.txt]
+test post-shift-garbled-ac {a small-signal gain that is no number fails} -setup {
+    set tone [write_mains_tone mains_tone.txt]
+    set garbled [makeFile "frequency gain\n40 ten\n" ac_garbled.txt]
 } -body {
-    run_post worst vocm_error_mv $path
-} -returnCodes error -match glob -result {*fewer than 1 rows*}
+    run_post shift 40 4 $tone $garbled
+} -returnCodes error -match glob -result {*not a finite number: ten*}
+
+test post-shift-other-frequency {a small-signal table at another frequency fails} -setup {
+    set tone [write_mains_tone mains_tone.txt]
+    set other [makeFile "frequency gain\n50 10.0\n" ac_other.txt]
+} -body {
+    run_post shift 40 4 $tone $other
+} -returnCodes error -match glob -result {*no gain at 40*}
+
+test post-shift-short {a window longer than the record fails} -setup {
+    set tone [write_mains_tone mains_tone.txt]
+    set same [makeFile "frequency gain\n40 10.0\n" ac_same.txt]
+} -body {
+    run_post shift 40 8 $tone $same
+} -returnCodes error -match glob -result {*record covers*}
+
+test post-shift-no-periods {a count of periods that is no integer fails} -body {
+    run_post shift 40 four
+} -returnCodes error -match glob -result {*not a count of periods*}
 
 # re-fires and recovery
 

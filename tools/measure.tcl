@@ -190,18 +190,25 @@ proc measure::thd {times values frequency start periods {highest 5}} {
     expr {100.0*sqrt($sum)/$fundamental}
 }
 
-# worst of a list, by the larger magnitude
-proc measure::worst {values} {
-    if {![llength $values]} {
-        error "nothing to compare"
-    }
-    set worst [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($worst)} {
-            set worst $value
+# gain of a table of frequencies and gains at one of its frequencies, which must be there
+proc measure::gain_at {frequencies gains frequency} {
+    foreach here $frequencies gain $gains {
+        if {abs($here - $frequency) <= 1e-9*$frequency} {
+            if {!($gain > 0)} {
+                error "gain of $gain at $frequency Hz"
+            }
+            return $gain
         }
     }
-    return $worst
+    error "no gain at $frequency Hz among $frequencies"
+}
+
+# distance between two gains in dB, either way round
+proc measure::shift_db {gain reference} {
+    if {!($gain > 0 && $reference > 0)} {
+        error "gains of $gain and $reference"
+    }
+    expr {abs(20.0*log10(double($gain)/$reference))}
 }
 
 # rises of a line through half the supply after it was first released; samples before the supply

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: post.tcl loop|gain|thd [FILE], post.tcl worst NAME [FILE],
+# usage: post.tcl loop|gain|thd [FILE], post.tcl shift FREQUENCY PERIODS [TONE AC],
 # post.tcl refires [FROM [FILE...]], post.tcl recovery STEP [FILE]
 # FILE defaults to the run folder's record
 
@@ -59,15 +59,30 @@ proc post_thd {} {
     puts [format "thd_pct = %.4f" [measure::thd $times [measure::column $table vout] 40 $start 4]]
 }
 
-# the worst of one or more runs, as a magnitude
-proc post_worst {} {
+# tone gain over the last whole periods of the record, against the small-signal gain at that frequency
+proc post_shift {} {
     global argv
-    set name [lindex $argv 1]
-    if {$name eq ""} {
-        error "no figure named"
+    lassign [lrange $argv 1 2] frequency periods
+    if {![measure::finite $frequency] || $frequency <= 0} {
+        error "not a frequency: $frequency"
     }
-    set table [measure::read_table [record worst.txt 2] 1]
-    puts [format "%s = %.3f" $name [expr {abs([measure::worst [measure::column $table $name]])}]]
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "not a count of periods: $periods"
+    }
+    set table [measure::read_table [record tone.txt 3]]
+    set times [measure::column $table time]
+    set start [expr {[lindex $times end] - double($periods)/$frequency}]
+    set input [measure::tone $times [measure::column $table vin] $frequency $start $periods]
+    set output [measure::tone $times [measure::column $table vout] $frequency $start $periods]
+    if {$input <= 0} {
+        error "no input tone at $frequency Hz"
+    }
+    set reference [measure::read_table [record ac.txt 4] 1]
+    set small_signal [measure::gain_at [measure::column $reference frequency] \
+        [measure::column $reference gain] $frequency]
+    set gain [expr {$output/$input}]
+    puts [format "tone_gain_db = %.4f" [db $gain]]
+    puts [format "gain_shift_db = %.4f" [measure::shift_db $gain $small_signal]]
 }
 
 # re-fires of rst after its first release, the most of every record
@@ -114,8 +129,8 @@ proc post_recovery {} {
 }
 
 set mode [lindex $argv 0]
-if {$mode ni {loop gain thd worst refires recovery}} {
-    puts stderr "usage: post.tcl loop|gain|thd \[FILE\], post.tcl worst NAME \[FILE\], post.tcl refires \[FROM \[FILE...\]\] or post.tcl recovery STEP \[FILE\]"
+if {$mode ni {loop gain thd shift refires recovery}} {
+    puts stderr "usage: post.tcl loop|gain|thd \[FILE\], post.tcl shift FREQUENCY PERIODS \[TONE AC\], post.tcl refires \[FROM \[FILE...\]\] or post.tcl recovery STEP \[FILE\]"
     exit 2
 }
 if {[catch {post_$mode} message]} {
