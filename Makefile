@@ -43,11 +43,15 @@ $(LAYOUT_DIR)/%.gds: layout/core.tcl
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT_DIR)/core.gds core doc/core_layout.png
 
-# one run folder a bench, since signoff sim empties its folder first
+# one run folder a bench, since signoff sim empties its folder first; every bench runs
+# before the target fails, so one miss does not hide the others
 sim: netlists layout
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/julvane.toml $$bench --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)/$$bench || exit 1; \
-	done
+	@failed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim signoff/julvane.toml $$bench --corner $(CORNER) --samples 0 --out build/sim/$(CORNER)/$$bench \
+	    || failed="$$failed $$bench"; \
+	done; \
+	test -z "$$failed" || { echo "sim at $(CORNER) failed or missed a row in:$$failed"; exit 1; }
 
 unit:
 	tclsh tests/all.tcl

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named. Findings 1 to 11 come from the first review and finding 12 from a second reading of the plan, whose case was then simulated on the channel. Findings 13 to 23 come from a review of the built channel, which ran its own decks on the schematic netlists through the crossings and 30 mismatch samples, and findings 24 to 26 from a review of the amended plan.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named. Findings 1 to 11 come from the first review and finding 12 from a second reading of the plan, whose case was then simulated on the channel. Findings 13 to 23 come from a review of the built channel, which ran its own decks on the schematic netlists through the crossings and 30 mismatch samples, and findings 24 to 26 from a review of the amended plan. Findings 27, 28 and 32 come from a review of the drawn channel, whose other findings are not yet in this table.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - With the electrodes at 0 V the gates land near 0.05 V after the supply ramp, the outputs rail, and the pseudo-resistors need 0.1 to 3 s to recover.
      - high
      - A reset switch from each gate to its output, held on by a power-on timer for 1 to 3 ms after the ramp.
-     - startup row at every corner with the electrodes at 0 V and at vdd, ``t_release_ms`` printed by the startup bench
+     - startup and startup_vdd rows at every corner, with the electrodes at 0 V and at vdd, and ``t_release_ms`` printed by both benches
    * - 6
      - At ss_cold the LVT PMOS threshold is above the 0.55 V supply, so a DDA with a PMOS diode load over a tailed NMOS pair is 80 mV short of headroom.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The DDA summed both outputs on one side of a single tail, so in weak inversion it balanced at vmid - nUT ln cosh(d/nUT). A 30 mV differential electrode step at tt left the common mode 104 mV low, and the re-fire detector saw the same skewed mean.
      - high
      - A true difference-difference sense in the DDA, each output with its own pair and tail against vmid and the drain currents summed, so the balance sits at the mean at any swing. The reset block's window detector uses the same structure.
-     - swing_common_mode row at every corner (``benches/swing.sp``), the common-mode error at 0, 134 and 200 mV printed by ``benches/blocks/dda.sp``
+     - swing_common_mode row at every corner, and swing_common_mode_mismatch over 30 samples at every corner (``benches/swing.sp``), the common-mode error at 0, 134 and 200 mV printed by ``benches/blocks/dda.sp``
    * - 14
      - The default gmin, not the circuit, set the high-pass corner and every settling time, and with gmin at 1e-18 a 30 mV electrode step left the outputs 254 mV apart for minutes at tt.
      - high
@@ -106,7 +106,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - The re-fire window of 34 to 52 mV lay outside the 30 mV limit, and a supply move from 0.60 to 0.65 V at ff_hot left the common mode 31.6 mV away.
      - medium
      - A window of 20 to 25 mV, set by a current from vbn through a poly resistor together with a W ratio, whose temperature coefficients cancel, and read by a second stage that trips where the mirror is balanced.
-     - supply_drift row, whose bench starts at both 0.60 V and the other end of the range; re-fire window edges printed by ``benches/blocks/reset.sp``
+     - supply_drift and supply_drift_end rows, whose benches start at 0.60 V and at the far end of the range; re-fire window edges printed by ``benches/blocks/reset.sp``
    * - 20
      - At ff, 0.55 V, 70 C the n-well sat 4 mV under vdd with -20 dB of common-mode loop gain at DC, and at sf, 0.65 V, 70 C the DC loop gain was 4 dB.
      - medium
@@ -131,7 +131,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A window inside 30 mV sees the DDA offset, loop residue and charge injection, so an offset sample could fire every few ms, and a trigger on the DDA's end of range would fire in normal operation at ss_cold.
      - high
      - Window of 20 to 25 mV from a poly resistor, detector-visible error held near 10 mV by the sense devices' area, no end-of-range trigger, and the lockout of finding 15.
-     - startup_refires and supply_drift_refires rows, and the same over 30 mismatch samples at every corner; doc/crossings.rst
+     - startup_refires, startup_vdd_refires, supply_drift_refires and supply_drift_end_refires rows, and the same over 30 mismatch samples at every corner; doc/crossings.rst
    * - 25
      - Widening the reset switch to settle the gates at fs would have brought the gate path at ff_hot to 12.6 pS, about 5 uVrms of noise and a 1 Hz corner.
      - high
@@ -141,4 +141,19 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Bulk-driven inputs on a shared tail still let the common mode fall 16 to 21 mV at 134 mV of differential output.
      - medium
      - The difference-difference sense of finding 13.
-     - swing_common_mode row at every corner
+     - swing_common_mode row at every corner, and swing_common_mode_mismatch over 30 samples at every corner
+   * - 27
+     - 80 mV peak of 50 Hz common mode on both electrodes at ff_hot took the output common mode out of the re-fire window within a mains period, and rst fired nine times in 62 ms, since the 2 ms filter is shorter than half a mains period and every hold armed the lockout again.
+     - high
+     - Body drive through a third electrode, a common-mode filter of at least a mains period, and a trigger armed again only after the common mode has stayed inside for a time after a release.
+     - mains_cm_refires and mains_cm_gain rows at every corner (``benches/mains_cm.sp``, 30 mV peak at the electrodes); the body drive and the standards' arrangement are not built yet
+   * - 28
+     - A 15 kHz pump ring clocked through every hold and took most of the Newton iterations of the startup and drift runs, and their 180 mismatch transients made CI 86 minutes on 8 cores.
+     - high
+     - A pump that runs only while rst is below its target, and benches that ran two cases in series split in two.
+     - startup and startup_vdd, drift and drift_end benches; CI time in the pending list (ci_time)
+   * - 32
+     - A supply drift from 0.65 V in an ss_cold mismatch sample ended 28.85 mV from vdd/2 with no re-fire, no row judged the drift or swing common mode over mismatch, and at ss_cold the DDA's reference vcm was 21.5 mV from vdd/2 at the release.
+     - medium
+     - Mismatch rows on every figure that the detectors' offsets move, and vcm settled within 5 mV at the release or a release that waits for it.
+     - supply_drift_mismatch, supply_drift_end_mismatch and swing_common_mode_mismatch over 30 samples at every corner; vcm_release and vcm_release_vdd rows at every corner
