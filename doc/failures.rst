@@ -157,3 +157,23 @@ False operating point at zero supply
 ------------------------------------
 
 The first signoff run on the extracted core (``signoff run signoff/julvane.toml`` on commit 8442eb6) read 102 mV of common-mode error at 10 ms in ss_cold mismatch sample 22 of the startup bench, with rst stuck at 0.515 V and never released. A rerun of that deck with every node of the reset block recorded showed vbn at -0.58 V at t=0. The benches fed iref as an ideal 100 nA from vdd, which is at 0 V at t=0, and with gmin at 1e-18 the operating point landed on a false solution in which vbn sat below vss. vbn carries the gates of every current unit in the reset block, so it took 120 us to recharge from 100 nA, and in that time the timer's comparator, with no tail current, raised done while vmid was still low, released the reset once and then left rst at vdd with the pump and the timer stopped. The same deck without the project's start-up file (no hsa compatibility mode) found vbn at 0.365 V and released at 2.50 ms. Every bench that starts from a supply ramp now ramps iref with the supply, from 0 to 100 nA over the same 100 us, so the operating point at t=0 has no source at all and only the all-zero solution.
+
+Mains common mode at ff_hot
+---------------------------
+
+The mains_cm bench, with 30 mV peak of 50 Hz on both electrodes, fired the reset once at ff_hot, 11.9 ms after the power-up release, and its 40 Hz gain over the last 100 ms came out 0.71 dB under the .ac gain (``signoff sim signoff/julvane.toml mains_cm --corner ff_hot --samples 0`` on commit 5e49834). A rerun of that deck with the wells and the common mode recorded showed the n-well rising with the first mains crest after the release and stopping at 0.625 V from 12.5 ms, after which the output common mode ran out to 127 mV until the 2 ms filter fired at 13.2 ms. After that hold the common mode stayed between -7.4 and +9.4 mV. tt and ss_cold neither fire nor move the gain by more than 0.005 dB. The common-mode filter of at least a mains period and the later re-arm belong to the reset block, and both rows stay in the pending list until they hold at ff_hot.
+
+vcm at the release
+------------------
+
+The DDA's reference vcm is 21.4 mV from vdd/2 when rst first falls at ss_cold, with the electrodes at 0 V and at vdd, against the 5 mV that the vcm_release rows allow (0.12 to 0.29 mV at tt and ff_hot, ``signoff sim signoff/julvane.toml startup startup_vdd --corner NAME --samples 0`` on commit 5e49834, one bench a run). The release at 2.48 ms does not wait for vcm. Settling vcm sooner or holding the release for it is work on the bias and reset blocks, and both rows stay in the pending list.
+
+Measure past the end of the record
+----------------------------------
+
+The mains_cm deck checks that its record runs 100 ms past the release with a measure at that time. Run on a copy cut to 30 ms, the measure failed, but signoff took the run as valid and printed the re-fire row as met, because it voids a run only for a failed measure that other lines use. The deck now uses the measure's value in a further line, and the same cut copy then gives no value and fails the row.
+
+Common-mode trigger in a swing mismatch sample
+----------------------------------------------
+
+Over 30 mismatch samples at tt the swing bench gave its figure in 29 (at most 13.8 mV, sample 6), and in sample 16 it printed "swing off target" with 0.23 mV of differential output at 45 ms (``signoff sim signoff/julvane.toml swing --corner tt --samples 30`` on commit 5e49834). A rerun of that sample's deck under signoff's start-up file, with the reset block's detector outputs recorded, showed the common mode at 7.9 mV before the step and 13.8 mV after it, the common-mode-high detector tripping at 30.4 ms and rst firing at 32.45 ms, after which the hold had recentred both outputs. The same deck without the start-up file (no hsa compatibility mode) did not fire and ended at 134 mV, so a rerun of a sample must use the start-up file that signoff writes (SPICE_USERINIT_DIR set to the run's spice folder). The window edge of that sample lies within the common mode that 134 mV of swing leaves, and the row stays in the pending list until the detectors' and the DDA's offsets leave it room.

@@ -244,6 +244,12 @@ test post-shift-no-ac {a missing small-signal table fails} -setup {
     run_post shift 40 4 $tone [file join [temporaryDirectory] absent_ac.txt]
 } -returnCodes error -match glob -result {*no table at*}
 
+test post-shift-no-tone {a missing tone record fails} -setup {
+    set same [makeFile "frequency gain\n40 10.0\n" ac_same.txt]
+} -body {
+    run_post shift 40 4 [file join [temporaryDirectory] absent_tone.txt] $same
+} -returnCodes error -match glob -result {*no table at*}
+
 test post-shift-garbled-ac {a small-signal gain that is no number fails} -setup {
     set tone [write_mains_tone mains_tone.txt]
     set garbled [makeFile "frequency gain\n40 ten\n" ac_garbled.txt]

@@ -52,12 +52,29 @@ Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V
 
 No row moved from the schematic to the extracted core by as much as its margin to the limit. The midband gain fell by 0.06 to 0.07 dB (`make plots`, which draws both), and the pm_common_mode row on core alone, in `signoff/core.toml`, holds on the drawn core as well. The same run of `.ci/run` passes `signoff run signoff/core.toml` (DRC, LVS and the margin row on the drawn core, and the missing deep n-well caught by LVS). Its julvane run catches both planted faults of that configuration, the DDA's swapped sense inputs (startup) and the inverters' channel length typed short (gain), and ends SIGNOFF PASS.
 
+In that run the startup bench ran both electrode levels and the drift bench both starting supplies in series. Each case is now a bench of its own (see Benches below), and the rows of each bench are repeated on its twin. The rows below are those of the split benches and the mains_cm bench. Their figures come from `signoff sim signoff/julvane.toml BENCH --corner CORNER --samples 0 -j 1`, one bench and corner a run, on commit 5e49834 with the same netlists as above. The tt figures are also those of `make sim` on a fresh clone of commit 5c15e96. The mismatch rows come from the same command with `--samples 30` at the corner given, and were not run at the others.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Common mode 10 ms after the supply ramp, electrodes at vdd (startup_vdd) | at most 30 mV | 0.185 mV | 0.400 mV | 1.14 mV | startup_vdd |
+| Re-fires after the power-up release, electrodes at vdd | none | none | none | none | startup_vdd |
+| vcm from vdd/2 at the release (vcm_release) | at most 5 mV | 0.26 mV | 21.4 mV, not met | 0.25 mV | startup |
+| The same, electrodes at vdd (vcm_release_vdd) | at most 5 mV | 0.29 mV | 21.4 mV, not met | 0.12 mV | startup_vdd |
+| Common mode 20 ms after the supply moves from 0.60 V (supply_drift) | at most 30 mV | 0.166 mV | 1.43 mV | 2.96 mV | drift |
+| The same from the far end of the range (supply_drift_end) | at most 30 mV | 0.043 mV | 6.01 mV | 3.55 mV | drift_end |
+| Re-fires once the supply has settled, from the far end | none | none | none | none | drift_end |
+| The drift common mode from the far end over mismatch (supply_drift_end_mismatch) | at most 30 mV | not run | 28.9 mV, sample 16 | not run | drift_end |
+| The drift common mode over mismatch (supply_drift_mismatch) | at most 30 mV | not run | 4.55 mV, sample 7 | not run | drift |
+| The swing common mode over mismatch (swing_common_mode_mismatch) | at most 30 mV | no value in sample 16, not met (13.8 mV in sample 6) | not run | not run | swing |
+| Re-fires after the release under 30 mV peak of 50 Hz (mains_cm_refires) | none | none | none | 1, not met | mains_cm |
+| 40 Hz gain under the same against the .ac gain (mains_cm_gain) | at most 0.2 dB | 0.0046 dB | 0.0005 dB | 0.71 dB, not met | mains_cm |
+
 The rows still open are listed in `signoff/pending`, which CI prints, with what is known of each. The crossings of the plan are recorded in `doc/crossings.rst`, written by `make crossings` (not part of CI).
 
 ## Commands
 
 ```
-make sim                           # every bench of the channel at tt, CORNER=ss_cold or ff_hot for the others
+make sim                           # every bench of the channel at tt into build/sim, CORNER=ss_cold or ff_hot for the others
 make layout                        # the drawn core into build/layout, make layout-png redraws doc/core_layout.png
 make test                          # the project's own tests, then signoff run on each configuration in signoff/
 make model-test                    # the model's testbench and its failure runs, part of make test
@@ -133,13 +150,43 @@ The divider and the transfer curve scale with the supply. rst is high until the 
 
 The inverter's current saturates with F, at (gm/a0)(vout_max_v - vocm_v), so the model slews where a transistor inverter in weak inversion would not. Near the low-pass corner the gate carries about a tenth of the output, and the edge checks therefore use tones of 0.1 mV. At the release the model puts the common mode at vocm exactly, so the lockout clears on the first step after a fire, and a common mode that the wells cannot hold reaches a rail and trips the overload at the same time. The testbench does not isolate the common-mode trigger or the lockout.
 
+## Benches
+
+Every bench is a plain ngspice deck that drives the channel through the electrode model (1 Mohm in parallel with 4.7 nF) with 2 pF on each output, and each runs one case. Each transient below starts from a 100 us supply ramp with iref ramped alongside, and runs at gmin 1e-18 with gear integration and the KLU solver.
+
+| Bench | Case | Printed |
+|---|---|---|
+| startup | supply ramp, electrodes at 0 V, 10 ms with steps of at most 2 us | vocm_error_mv at 10 ms, refire_count, t_release_ms, vcm_release_mv, gate_settle_mv, vpw_v, vnw_v |
+| startup_vdd | the same with the electrodes at vdd | the same |
+| drift | supply ramp to 0.60 V, moved to the corner's supply from 10 to 110 ms, 150 ms | vocm_error_mv at 130 ms, refire_count after 130 ms, t_release_ms, vpw_v, vnw_v |
+| drift_end | the same from 0.65 V where the corner's supply is 0.60 V or less and from 0.55 V above it | the same |
+| swing | supply ramp, then an electrode step sized for 134 mV of differential output at 30 ms, 45 ms | vocm_error_mv at 45 ms |
+| mains_cm | supply ramp with 30 mV peak of 50 Hz on both electrodes and a 1 mVpp differential tone at 40 Hz, 105 ms | refire_count after the release, gain_shift_db |
+
+vcm_release_mv is the distance of the DDA's reference vcm from vdd/2 when rst first falls through vdd/2 after the ramp. The mains_cm bench fits the 40 Hz tone over the last 100 ms of its record, four periods of 40 Hz and five of 50 Hz, so the mains term and any offset drop out of the fit (`tools/post.tcl shift 40 4`). gain_shift_db is the distance of that gain from the .ac gain at 40 Hz, which the same deck takes first at the operating point that the ac bench finds (ideal supply and iref, default gmin). The deck voids its run when the record ends less than 100 ms after the release.
+
+The re-fire count is the number of rises of rst through half the supply after its first release (`tools/post.tcl refires`). The benches read the channel's own nets only (rst, vcm, the wells, the outputs, vmid and vdd), never a node inside the reset block.
+
+Run times of one run are below, as the wall clock of `time signoff sim signoff/julvane.toml BENCH --corner CORNER --samples 0 -j 1`, which includes the extraction of core, with other ngspice runs sharing the 8-core machine. The ss_cold and ff_hot runs are those of the figures above. The tt runs were made just before commit 5e49834 on the same decks, except for the name of one measure in mains_cm, and the swing run at tt on commit aa8970a, whose swing deck is the same.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup | 39 s | 26 s | 53 s |
+| startup_vdd | 36 s | 29 s | 55 s |
+| drift | 36 s | 29 s | 92 s |
+| drift_end | 49 s | 29 s | 283 s |
+| swing | 36 s | 27 s | 50 s |
+| mains_cm | 47 s | 42 s | 112 s |
+
+At these times the 450 mismatch runs (30 samples at each of the three corners for startup, startup_vdd, drift, drift_end and swing) add up to about 26,000 s, about 54 minutes on 8 cores before any other row, and drift_end at ff_hot alone is 8,500 s of it. The ff_hot drift_end run holds the reset seven times, once at power-up and six times while the supply moves, and the pump's ring runs through every hold.
+
 ## Limits of the simulation
 
 The kit's junction diodes carry no noise, and the pseudo-resistor's resistance is set by the leakage of its drain junction, so `.noise` leaves out the noise of the gate path. Taken as 4kT/R over the whole gate path (pseudo-resistor and open reset switch), with R from the gatepath bench at gmin 1e-18, it adds about 1.97 uVrms referred to the input over 1 to 200 Hz at ff_hot (`feedback_noise_uvrms` of ``signoff run signoff/julvane.toml``, gatepath bench), where the path is lowest at 5.08e11 ohm; the bench puts the high-pass corner there at 0.157 Hz.
 
 The gatepath bench runs at ff_hot, the corner of its row. At ss_cold its last operating point, with the gate left floating, does not converge, so the gate-path resistance at the other corners is taken from the model bench's own deck (`benches/model/gatepath.sp`), which leaves that point out.
 
-The operating-point benches (ac, noise, cmrr and the loops) run at ngspice's default gmin of 1e-12 S, which puts of the order of 1e12 ohm across every junction, so the high-pass corner printed by the ac bench (0.13 to 0.32 Hz) is the simulator's. The gatepath, startup, drift, swing and recovery benches run at gmin 1e-18, and the transients among them use gear integration and the KLU solver (see `doc/failures.rst`).
+The operating-point benches (ac, noise, cmrr and the loops) run at ngspice's default gmin of 1e-12 S, which puts of the order of 1e12 ohm across every junction, so the high-pass corner printed by the ac bench (0.13 to 0.32 Hz) is the simulator's. The gatepath, startup, startup_vdd, drift, drift_end, swing, mains_cm and recovery benches run at gmin 1e-18, and the transients among them use gear integration and the KLU solver (see `doc/failures.rst`).
 
 The kit's res_xhigh_po_0p35 model, which sets the DDA's well split and the reset window, has a strong temperature coefficient in ngspice (6.53, 5.68 and 4.83 Mohm at 0, 27 and 70 C for L = 770, a DC run of the resistor alone, not kept in the project) and a voltage coefficient that turns its resistance negative beyond about 1 kV, which a Newton step can reach. Transient steps landed there at the taps of a divider of unit resistors, so the DDA's well divider has no tap between resistors, and the startup bench takes steps of at most 2 us.
 
