@@ -213,3 +213,23 @@ Trigger checks timed from the step
 ----------------------------------
 
 The first rail checks on the trigger channel read fires 2.21 and 2.20 ms after 0.2 V common-mode steps, against a t_restore_s of 2 ms and a margin of 0.2 ms. The model's inverter current saturates, so the outputs took about 0.2 ms to slew into the rail band, and the filter counted from there. Each trigger check now times the fire from the start of its own condition, which must have held for the filter time within two steps, and the rail checks read 1.999 ms.
+
+Mains common mode at ff_hot
+---------------------------
+
+The mains_cm bench, with 30 mV peak of 50 Hz on both electrodes, fired the reset once at ff_hot, 11.9 ms after the power-up release, and its 40 Hz gain over the last 100 ms came out 0.71 dB under the .ac gain (``signoff sim signoff/julvane.toml mains_cm --corner ff_hot --samples 0`` on commit 5e49834). A rerun of that deck with the wells and the common mode recorded showed the n-well rising with the first mains crest after the release and stopping at 0.625 V from 12.5 ms, after which the output common mode ran out to 127 mV until the 2 ms filter fired at 13.2 ms. After that hold the common mode stayed between -7.4 and +9.4 mV. tt and ss_cold neither fire nor move the gain by more than 0.005 dB. The common-mode filter of at least a mains period and the later re-arm belong to the reset block, and both rows stay in the pending list until they hold at ff_hot.
+
+vcm at the release
+------------------
+
+The DDA's reference vcm is 21.4 mV from vdd/2 when rst first falls at ss_cold, with the electrodes at 0 V and at vdd, against the 5 mV that the vcm_release rows allow (0.12 to 0.29 mV at tt and ff_hot, ``signoff sim signoff/julvane.toml startup startup_vdd --corner NAME --samples 0`` on commit 5e49834, one bench a run). The release at 2.48 ms does not wait for vcm. Settling vcm sooner or holding the release for it is work on the bias and reset blocks, and both rows stay in the pending list.
+
+Measure past the end of the record
+----------------------------------
+
+The mains_cm deck checks that its record runs 100 ms past the release with a measure at that time. Run on a copy cut to 30 ms, the measure failed, but signoff took the run as valid and printed the re-fire row as met, because it voids a run only for a failed measure that other lines use. The deck now uses the measure's value in a further line, and the same cut copy then gives no value and fails the row.
+
+Common-mode trigger in a swing mismatch sample
+----------------------------------------------
+
+Over 30 mismatch samples at tt the swing bench gave its figure in 29 (at most 13.8 mV, sample 6), and in sample 16 it printed "swing off target" with 0.23 mV of differential output at 45 ms (``signoff sim signoff/julvane.toml swing --corner tt --samples 30`` on commit 5e49834). A rerun of that sample's deck under signoff's start-up file, with the reset block's detector outputs recorded, showed the common mode at 7.9 mV before the step and 13.8 mV after it, the common-mode-high detector tripping at 30.4 ms and rst firing at 32.45 ms, after which the hold had recentred both outputs. The same deck without the start-up file (no hsa compatibility mode) did not fire and ended at 134 mV, so a rerun of a sample must use the start-up file that signoff writes (SPICE_USERINIT_DIR set to the run's spice folder). The window edge of that sample lies within the common mode that 134 mV of swing leaves, and the row stays in the pending list until the detectors' and the DDA's offsets leave it room.
