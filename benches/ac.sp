@@ -1,6 +1,7 @@
 julvane ac: differential gain at 40 Hz, band edges, operating point, iref compliance and well junction share
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 julvane cmrr: differential over common-mode-to-differential gain at 50 Hz, one mismatch sample a run
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

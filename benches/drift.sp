@@ -1,6 +1,7 @@
 julvane drift: output common mode after the supply moves from 0.60 V to the corner's, once started
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 * start at 0.60 V, then move to the corner's supply between 10 and 110 ms

@@ -1,6 +1,7 @@
 julvane drift_end: output common mode after the supply moves across its range to the corner's, once started
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 * start at the far end of the 0.55 to 0.65 V range, then move to the corner's supply between 10 and 110 ms

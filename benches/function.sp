@@ -1,6 +1,7 @@
 julvane function: 40 Hz gain of the whole channel from power-up, 2 mVpp differential
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})

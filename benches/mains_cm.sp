@@ -1,6 +1,7 @@
 julvane mains_cm: re-fires and 40 Hz gain from power-up with 30 mV peak of 50 Hz common mode on both electrodes
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})

@@ -1,6 +1,7 @@
 julvane noise: input-referred noise from 1 to 200 Hz, electrode resistors noiseless
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 julvane power: supply power averaged over 10 ms once settled, iref included
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -1,6 +1,7 @@
 julvane recovery: time back to the linear range after a 300 mV differential electrode step
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -1,6 +1,7 @@
 julvane startup_vdd: output common mode 10 ms after a 100 us supply ramp, electrodes at vdd
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})

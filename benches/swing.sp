@@ -1,6 +1,7 @@
 julvane swing: output common mode with 134 mV of differential output
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 .param step=0.014

@@ -1,6 +1,7 @@
 julvane thd: distortion of the whole channel for 5 mVpp differential at 40 Hz
 .include ../spice/core.spice
 .include ../spice/channel.spice
+.include ../spice/reset.spice
 .include fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})

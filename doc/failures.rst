@@ -233,3 +233,33 @@ Common-mode trigger in a swing mismatch sample
 ----------------------------------------------
 
 Over 30 mismatch samples at tt the swing bench gave its figure in 29 (at most 13.8 mV, sample 6), and in sample 16 it printed "swing off target" with 0.23 mV of differential output at 45 ms (``signoff sim signoff/julvane.toml swing --corner tt --samples 30`` on commit 5e49834). A rerun of that sample's deck under signoff's start-up file, with the reset block's detector outputs recorded, showed the common mode at 7.9 mV before the step and 13.8 mV after it, the common-mode-high detector tripping at 30.4 ms and rst firing at 32.45 ms, after which the hold had recentred both outputs. The same deck without the start-up file (no hsa compatibility mode) did not fire and ended at 134 mV, so a rerun of a sample must use the start-up file that signoff writes (SPICE_USERINIT_DIR set to the run's spice folder). The window edge of that sample lies within the common mode that 134 mV of swing leaves, and the row stays in the pending list until the detectors' and the DDA's offsets leave it room.
+
+Lockout that disarmed itself
+----------------------------
+
+The first common-mode trigger of the new reset emptied its arm timer whenever the common mode was outside the window. An error held from 20 to 60 ms in the reset bench then never fired at tt, since going outside also disarmed the trigger. The arm timer is now emptied during a hold, and while the common mode is outside only until the timer has run out, so a trigger once armed stays armed until the next hold.
+
+LVT pmos mirror for a 0.1 nA current
+------------------------------------
+
+The common-mode filter and the arm timer first took their current from one 1 um finger of a 20-finger LVT pmos diode fed 2 nA. The reset bench gave a filter of 20.0 ms at tt and 24.1 ms at ss_cold, but 8.55 ms at ff_hot, with a hold of 10 us and two fires. An open LVT pmos of W=1 L=4 leaks 0.17 nA at ff_hot, so the diode sat 42 mV from vdd and the finger carried 0.42 nA. The finger also gave about a sixth of the diode's current, not a twentieth, at tt. No pmos serves at this level, since a regular-threshold one needs more than 0.55 V of gate drive at ss_cold. The filter current now comes from an R-2R ladder of W=4 L=16 nmos on vbn, which divide as resistors do because they share gate and body, and the count leg carries 1/64 of a device's current, about 66 pA. Two W=4 L=16 in series carry 2.02 to 2.11 nA over tt, ss_cold, ff_hot and the fs and sf corners, where the 8 units they replace carry 1.67 to 1.75 nA.
+
+Leaky fill switches on the filter
+---------------------------------
+
+With the ladder in place the filter was 23.1 ms at tt and 23.0 ms at ss_cold but 33.3 ms at ff_hot, because two LVT pmos of W=0.42 L=8 in series, open, still pass 23 pA into count at ff_hot. A fill switch with its midpoint tied to vss when open then made it 17.2 ms, because the pmos next to count, with its gate at vdd and count near vdd, leaked 0.6 nA out of it at L=1. That pmos is now L=20, which leaks 11 pA at the top of the ramp and nothing below it, and the filter is 22.4 to 23.1 ms at the three corners. The same switch on the arm timer was made L=20 too and then failed the other way: at ss_cold a hold no longer filled arm, the trigger stayed armed after the release, and a held error fired twice. The arm timer keeps L=1 there, since its leakage only arms it a little early.
+
+Filters that fired during the power-on hold
+-------------------------------------------
+
+Both timing capacitors start at 0 V at power-up, so the common-mode comparator saw count below vmid and held fire_n low until the fill had lifted it, which stretched the power-on hold at ss_cold from 2.26 to 3.20 ms and a re-fire hold from 0.97 to 2.72 ms. The comparator's output stage is now a nor with clear, so it fires only while count is counting, and armed_n is held high through every hold.
+
+Pump droop at ff_hot
+--------------------
+
+The regulated pump held rst within 17 mV between top-ups at tt and ss_cold, but at ff_hot rst fell from 1.20 to 0.86 V between top-ups. With the ring stopped, one of the cross-coupled pmos has pump1 at 2 vdd on its gate and rst on its source, about 0.1 V of reverse drive, and at L=1 it passed about 0.3 nA of rst into the other pump node. Both are L=4 now, and the droop at ff_hot is 0.16 V.
+
+No model bin for long single devices
+------------------------------------
+
+A W=4 nmos of L=24 to 100 um has no model in the kit's combined library ("could not find a valid modelname"), though the bins of its parameter files reach 100 um. Long current sinks are built of W=4 L=16 devices in series, one for four of the W=4 L=4 units of vbn.

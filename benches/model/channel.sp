@@ -1,6 +1,7 @@
 julvane model: differential gain of the channel at 40 Hz, as in the ac bench
 .include ../../spice/core.spice
 .include ../../spice/channel.spice
+.include ../../spice/reset.spice
 .include ../fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 julvane model: power-on release of the reset block on a slow supply ramp
 .include ../../spice/core.spice
+.include ../../spice/reset.spice
 
 * supply and reference ramp together over 10 ms, several times the power-on hold
 vdd vdd 0 dc {vdd} pwl(0 0 10m {vdd})

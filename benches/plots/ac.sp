@@ -1,6 +1,7 @@
 julvane plot_ac: differential gain from 10 mHz to 1 MHz
 .include ../../spice/core.spice
 .include ../../spice/channel.spice
+.include ../../spice/reset.spice
 .include ../fixture.spice
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,7 @@
 julvane plot_loop_dm: differential loop gain by double injection at the ota inputs, 10 mHz to 100 MHz
 .include ../../spice/core.spice
 .include ../../spice/channel.spice
+.include ../../spice/reset.spice
 .include ../fixture.spice
 
 vdd vdd 0 {vdd}

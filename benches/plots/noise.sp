@@ -1,6 +1,7 @@
 julvane plot_noise: input-referred noise density from 0.1 Hz to 10 kHz, electrode resistors noiseless
 .include ../../spice/core.spice
 .include ../../spice/channel.spice
+.include ../../spice/reset.spice
 .include ../fixture.spice
 
 vdd vdd 0 {vdd}

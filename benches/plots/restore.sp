@@ -1,6 +1,7 @@
 julvane plot_restore: outputs and rst through a 300 mV differential electrode step at 20 ms
 .include ../../spice/core.spice
 .include ../../spice/channel.spice
+.include ../../spice/reset.spice
 .include ../fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})

@@ -1,6 +1,7 @@
 julvane plot_startup: outputs, common mode and rst over 10 ms from a 100 us supply ramp, electrodes at 0 V
 .include ../../spice/core.spice
 .include ../../spice/channel.spice
+.include ../../spice/reset.spice
 .include ../fixture.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
