@@ -145,15 +145,35 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - 27
      - 80 mV peak of 50 Hz common mode on both electrodes at ff_hot took the output common mode out of the re-fire window within a mains period, and rst fired nine times in 62 ms, since the 2 ms filter is shorter than half a mains period and every hold armed the lockout again.
      - high
-     - Body drive through a third electrode, a common-mode filter of at least a mains period, and a trigger armed again only after the common mode has stayed inside for a time after a release.
-     - mains_cm_refires and mains_cm_gain rows at every corner (``benches/mains_cm.sp``, 30 mV peak at the electrodes); the body drive and the standards' arrangement are not built yet
+     - A common-mode filter of 22.4 to 23.1 ms over the corners, emptied by any return inside, and a trigger armed only once the common mode has stayed inside for 4.7 to 14.8 ms after a release, so a hold never arms it. The body drive through a third electrode is not built yet.
+     - reset_common_filter, reset_mains_refires (37.5 mV peak of 50 Hz at the reset's inputs for 200 ms) and reset_lockout rows at every corner; mains_cm_refires and mains_cm_gain rows at every corner (``benches/mains_cm.sp``, 30 mV peak at the electrodes); the body drive and the standards' arrangement are not built yet
    * - 28
      - A 15 kHz pump ring clocked through every hold and took most of the Newton iterations of the startup and drift runs, and their 180 mismatch transients made CI 86 minutes on 8 cores.
      - high
-     - A pump that runs only while rst is below its target, and benches that ran two cases in series split in two.
-     - startup and startup_vdd, drift and drift_end benches; CI time in the pending list (ci_time)
+     - A pump whose ring runs only while rst, read through a capacitive divider, is below about 1.6 vdd, and benches that ran two cases in series split in two.
+     - reset_droop and reset_pump_still rows at every corner; startup and startup_vdd, drift and drift_end benches; the CI time of a clean-clone run in the README
+   * - 29
+     - The extracted core counted the forward-biased well junctions about twice, because an OTA dummy with gate, source and drain on one net took the node's whole diffusion in Magic's extraction; at ff_hot the loop's low-end gain was 19.4 dB against 30.3 dB on the schematic.
+     - high
+     - Dummies tied wholly to their own well, and every extracted row run again.
+     - junction areas per well in doc/failures.rst; loop_cm rows on the extracted core; every row of ``signoff run signoff/julvane.toml`` on the extracted core
+   * - 30
+     - With the via that ties the reset switches' deep n-well to vdd deleted, DRC and LVS of all three cells still pass.
+     - medium
+     - An own check of the extracted netlist for floating well nodes, under a pending row whose reason starts with 'tool:', and the deleted via planted as a layout fault.
+     - ``make wellcheck`` in make test; the dnw_via fault of signoff/core.toml; floating_well in signoff/pending
+   * - 31
+     - Magic counts the MIM plates of CC1 and CC2 again as 2.455 pF of wire capacitance beside the capacitors' own models.
+     - medium
+     - A pending row whose reason starts with 'tool:', with loop_cm with and without that capacitance.
+     - ``make mim-plates``; mim_plates in signoff/pending
    * - 32
      - A supply drift from 0.65 V in an ss_cold mismatch sample ended 28.85 mV from vdd/2 with no re-fire, no row judged the drift or swing common mode over mismatch, and at ss_cold the DDA's reference vcm was 21.5 mV from vdd/2 at the release.
      - medium
-     - Mismatch rows on every figure that the detectors' offsets move, and vcm settled within 5 mV at the release or a release that waits for it.
+     - Mismatch rows on every figure that the detectors' offsets move, and the vcm divider at L=3, which settles vcm within 5 mV by the release.
      - supply_drift_mismatch, supply_drift_end_mismatch and swing_common_mode_mismatch over 30 samples at every corner; vcm_release and vcm_release_vdd rows at every corner
+   * - 33
+     - The model's testbench passed copies of the model with a trigger, the lockout or the rail terms removed, the model held rst until the supply reached 90% of the corner's own vdd, its reset thresholds and times were typed, and its gain probe ran with noise.
+     - medium
+     - Every reset figure measured at the corner from the reset block's bench and a slow supply ramp, the trip point from the transfer bench at both supply ends, the wells' reach from the DDA bench, the gain probe without noise, and testbench runs on deliberately broken copies.
+     - model row at every corner; ``make model-test`` with its break runs (``tests/model_breaks.tcl``)

@@ -103,7 +103,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -100 0 0 {name=MPTOPC L=3 W=1 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/3 settles vcm within 5 mV of vdd/2 by the power-on release at ss_cold, where L=12 left it 21 mV off, for about 60 nA at ff_hot. It is kept for the dda alone, because a gate that follows the outputs (a reset pair, the next stage) would move the loop reference and close a second, positive common-mode loop through vmid} 1060 -140 0 0 0.15 0.15 {}
+T {W/L 1/3 settles vcm within 5 mV of vdd/2 by the power-on release at ss_cold, where L=12 left it 21 mV off, for 68 nA at ff_hot. It is kept for the dda alone, because a gate that follows the outputs (a reset pair, the next stage) would move the loop reference and close a second, positive common-mode loop through vmid} 1060 -140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -130 0 1 {name=l207 lab=vdd}
 C {lab_pin.sym} 980 -100 0 0 {name=l208 lab=vcm}
 C {lab_pin.sym} 1020 -70 0 1 {name=l209 lab=vcm}

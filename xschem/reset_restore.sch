@@ -9,9 +9,10 @@ C {iopin.sym} -400 -180 0 0 {name=p2 lab=vmid}
 C {iopin.sym} -400 -160 0 0 {name=p3 lab=diff_n}
 C {iopin.sym} -400 -140 0 0 {name=p4 lab=rail_n}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=done}
-C {iopin.sym} -400 -100 0 0 {name=p6 lab=fire_restore}
-C {iopin.sym} -400 -80 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -60 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 -100 0 0 {name=p6 lab=fire_common}
+C {iopin.sym} -400 -80 0 0 {name=p7 lab=fire_restore}
+C {iopin.sym} -400 -60 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -40 0 0 {name=p9 lab=vss}
 T {overload} -40 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPOVERA L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=l1 lab=vdd}
@@ -77,6 +78,12 @@ C {lab_pin.sym} 980 400 0 0 {name=l44 lab=done}
 C {lab_pin.sym} 1020 430 0 1 {name=l45 lab=count}
 C {lab_pin.sym} 1020 400 0 1 {name=l46 lab=vdd}
 T {refills count during a hold, which ends the fire some 10 to 500 us after it began} 1060 360 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 560 0 0 {name=MDUMP L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 530 0 1 {name=l83 lab=count}
+C {lab_pin.sym} 980 560 0 0 {name=l84 lab=fire_common}
+C {lab_pin.sym} 1020 590 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 1020 560 0 1 {name=l86 lab=vss}
+T {a common-mode fire empties count within a microsecond, so every hold is started by this fire, which lasts until MFHOLD has refilled count and so until CR is full; a common-mode fire alone ended as soon as the hold began, and at ff_hot it once left CR barely above vmid, a hold too short to lift rst, and the trigger disarmed} 1060 520 0 0 0.15 0.15 {}
 T {fire comparator} -40 560 0 0 0.3 0.3 {}
 T {fire_restore rises once count falls below vmid, as the hold timer's trip} -40 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 700 0 0 {name=MFIREP L=1 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}

@@ -17,8 +17,9 @@ xreset vbn outa outb vmid rst vdd 0 reset
 .control
 set num_threads=1
 
-* gmin, integration and solver as in the reset block bench
-option gmin=1e-18 method=gear klu
+* gmin, integration and solver as in the reset block bench; noopiter, as in the startup benches, because
+* at zero supply the first operating-point iteration meets a singular matrix before gmin stepping
+option gmin=1e-18 method=gear klu noopiter
 tran 10u 15m 0 10u
 meas tran vdd_end find v(vdd) at=15m
 let half = vdd_end/2

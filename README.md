@@ -1,6 +1,6 @@
 # Julvane
 
-Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 20 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level. The same timer fires again when the output common mode stays more than 20 to 25 mV from vmid for about 2 ms, which recentres the gates after the supply has moved, and when the differential output stays beyond about 150 mV or an output within about 100 mV of a rail, which restores the channel after an overload. After a re-fire that leaves the common mode outside, the common-mode trigger is locked out until the common mode has been inside once.
+Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 20 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level. The same timer fires again when the differential output stays beyond about 150 mV or an output within about 140 mV of a rail for about 2 ms, which restores the channel after an overload, and when the output common mode stays more than 20 to 25 mV from vmid for about 23 ms, longer than a mains period, which recentres the gates after the supply has moved. The common-mode trigger is armed only once the common mode has stayed inside for 5 to 15 ms after a release, so a 50 Hz common mode never fires it and a hold, which always recentres the common mode, never arms it. During a hold rst is lifted to about 1.6 vdd by a charge pump whose ring runs only while rst is short of that level.
 
 ```
         electrode                        channel
@@ -101,7 +101,14 @@ make plots                         # datasheet plots in doc/plots from fresh run
 | ota | xschem | ga gb outa outb vpw vnw rst vdd vss |
 | dda | xschem | outa outb vmid vbn vpw vnw vdd vss |
 | bias | xschem | iref vbn vmid vcm vdd vss |
-| reset | xschem | vbn outa outb vmid rst vdd vss |
+| reset | SPICE, `spice/reset.spice` | vbn outa outb vmid rst vdd vss |
+| reset_timer | xschem | vbn vmid fire_restore fire_common done hold release vdd vss |
+| reset_pump | xschem | vbn vmid release rst vdd vss |
+| reset_window | xschem | vbn outa outb vmid cmhigh cmlow vdd vss |
+| reset_differential | xschem | vbn outa outb vmid diff_n vdd vss |
+| reset_rails | xschem | vbn outa outb rail_n vdd vss |
+| reset_restore | xschem | vbn vmid diff_n rail_n done fire_common fire_restore vdd vss |
+| reset_common | xschem | vbn vmid cmhigh cmlow release fire_common vdd vss |
 | pseudores | xschem | a b |
 | core | SPICE, `spice/core.spice`, drawn by `layout/core.tcl` | ga gb outa outb sensea senseb vmid vbn rst vdd vss |
 | channel | SPICE, `spice/channel.spice` | inp inn outp outn iref vmid vdd vss |
