@@ -176,4 +176,4 @@ The mains_cm deck checks that its record runs 100 ms past the release with a mea
 Common-mode trigger in a swing mismatch sample
 ----------------------------------------------
 
-Over 30 mismatch samples at tt the swing bench gave its figure in 29 (at most 13.8 mV, sample 6), and in sample 16 it printed "swing off target" with 0.23 mV of differential output at 45 ms (``signoff sim signoff/julvane.toml swing --corner tt --samples 30`` on commit 5e49834). A rerun of that sample's deck under signoff's start-up file, with the reset block's detector outputs recorded, showed the common mode at 7.9 mV before the step and 13.8 mV after it, the common-mode-high detector tripping at 30.4 ms and rst firing at 32.45 ms, after which the hold had recentred both outputs. The same deck without the start-up file (no hsa compatibility mode) did not fire and ended at 134 mV, so a rerun of a sample must use the start-up file that signoff writes (SPICE_USERINIT_DIR set to the run's spice folder). The window edge of that sample lies within the common mode that 134 mV of swing leaves, and the row stays in the pending list until the detectors' and the DDA's offsets leave it room.
+Over 30 mismatch samples at tt the swing bench gave its figure in 29 (at most 13.8 mV, sample 6), and in sample 16 it printed "swing off target" with 0.23 mV of differential output at 45 ms (``signoff sim signoff/julvane.toml swing --corner tt --samples 30`` on commit 5e49834). A rerun of that sample's deck under signoff's start-up file, with the reset block's detector outputs recorded, showed the common mode at 7.9 mV before the step and 13.8 mV after it, the common-mode-high detector tripping at 30.4 ms and rst firing at 32.45 ms, after which the hold had recentred both outputs. The same deck without the start-up file (no hsa compatibility mode) did not fire and ended at 134 mV, so a rerun of a sample must use the start-up file that signoff writes (SPICE_USERINIT_DIR set to the run's spice folder). The window edge of that sample lies within the common mode that 134 mV of swing leaves. At ff_hot samples 16 and 19 end in the same way (under 0.4 mV of differential output at 45 ms), and their decks were not rerun. All 30 samples at ss_cold give their figure (at most 16.8 mV). The row stays in the pending list until the detectors' and the DDA's offsets leave it room.

@@ -65,7 +65,7 @@ In that run the startup bench ran both electrode levels and the drift bench both
 | Re-fires once the supply has settled, from the far end | none | none | none | none | drift_end |
 | The drift common mode from the far end over mismatch (supply_drift_end_mismatch) | at most 30 mV | not run | 28.9 mV, sample 16 | not run | drift_end |
 | The drift common mode over mismatch (supply_drift_mismatch) | at most 30 mV | not run | 4.55 mV, sample 7 | not run | drift |
-| The swing common mode over mismatch (swing_common_mode_mismatch) | at most 30 mV | no value in sample 16, not met (13.8 mV in sample 6) | not run | not run | swing |
+| The swing common mode over mismatch (swing_common_mode_mismatch) | at most 30 mV | no value in sample 16, not met (13.8 mV in sample 6) | 16.8 mV, sample 6 | no value in samples 16 and 19, not met (10.7 mV in sample 6) | swing |
 | Re-fires after the release under 30 mV peak of 50 Hz (mains_cm_refires) | none | none | none | 1, not met | mains_cm |
 | 40 Hz gain under the same against the .ac gain (mains_cm_gain) | at most 0.2 dB | 0.0046 dB | 0.0005 dB | 0.71 dB, not met | mains_cm |
 
