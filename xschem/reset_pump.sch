@@ -168,11 +168,11 @@ C {lab_pin.sym} 1280 1010 0 1 {name=l117 lab=vss}
 C {lab_pin.sym} 1280 980 0 1 {name=l118 lab=vss}
 T {bootstrap} -40 1160 0 0 0.3 0.3 {}
 T {cross-coupled doubler, every pmos has its n-well on rst, the highest node} -40 1200 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CP1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=CP1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 1 {name=l119 lab=pump1}
 C {lab_pin.sym} 0 1330 0 1 {name=l120 lab=phi1}
-T {about 0.2 pF, several times the load on rst} 60 1260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=CP2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {about 0.1 pF, small against the load on rst, so one stroke past the target lifts rst by well under 0.2 V} 60 1260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1300 0 0 {name=CP2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 1270 0 1 {name=l121 lab=pump2}
 C {lab_pin.sym} 400 1330 0 1 {name=l122 lab=phi2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1300 0 0 {name=MNX1 L=1 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
