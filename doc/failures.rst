@@ -265,3 +265,8 @@ No model bin for long single devices
 A W=4 nmos of L=24 to 100 um has no model in the kit's combined library ("could not find a valid modelname"), though the bins of its parameter files reach 100 um. Long current sinks are built of W=4 L=16 devices in series, one for four of the W=4 L=4 units of vbn.
 
 Over 30 mismatch samples at tt the swing bench gave its figure in 29 (at most 13.8 mV, sample 6), and in sample 16 it printed "swing off target" with 0.23 mV of differential output at 45 ms (``signoff sim signoff/julvane.toml swing --corner tt --samples 30`` on commit 5e49834). A rerun of that sample's deck under signoff's start-up file, with the reset block's detector outputs recorded, showed the common mode at 7.9 mV before the step and 13.8 mV after it, the common-mode-high detector tripping at 30.4 ms and rst firing at 32.45 ms, after which the hold had recentred both outputs. The same deck without the start-up file (no hsa compatibility mode) did not fire and ended at 134 mV, so a rerun of a sample must use the start-up file that signoff writes (SPICE_USERINIT_DIR set to the run's spice folder). The window edge of that sample lies within the common mode that 134 mV of swing leaves. At ff_hot samples 16 and 19 end in the same way (under 0.4 mV of differential output at 45 ms), and their decks were not rerun. All 30 samples at ss_cold give their figure (at most 16.8 mV). The row stays in the pending list until the detectors' and the DDA's offsets leave it room.
+
+Re-fires just after the drift window
+------------------------------------
+
+With the common-mode filter at 22.4 to 23.1 ms, drift_end at ff_hot re-fired after 130 ms in two of its 30 mismatch samples (samples 5 and 15, at 130.7 and 130.2 ms, ``signoff sim signoff/julvane.toml drift_end --corner ff_hot --samples 30`` on commit 6f63aec), where the supply_drift_end_refires_mismatch row allows none. In both, the common mode had left the window for the last time near 108 ms, just before the supply stopped at 110 ms, so the fire came one filter time later. An earlier run of the same samples on commit d4f4b30 also ended one sample 122 mV off: a common-mode fire there ended as soon as the hold began, left CR barely above vmid, and the hold was too short to lift rst while the trigger disarmed; the fix is the restore filter's note above (a common-mode fire empties the restore filter). The count capacitor was then cut from 5.0 to 4.6 pF, which puts the filter at 20.8 to 21.4 ms, still longer than a mains period, and all 30 samples pass (worst 20.0 mV, sample 7, no re-fire).

@@ -421,24 +421,6 @@ test post-recovery {the post prints the recovery in ms} -setup {
     figure [run_post recovery 10e-3 $path] recovery_ms
 } -result 20.000
 
-# generated schematic
-
-proc contents {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-test reset-schematic-current {the committed reset schematic is what its script writes} -setup {
-    set folder [makeDirectory generated]
-} -body {
-    exec tclsh [file join $root xschem reset_sch.tcl] $folder
-    string equal [contents [file join $folder reset.sch]] [contents [file join $root xschem reset.sch]]
-} -cleanup {
-    removeDirectory generated
-} -result 1
-
 # crossings record
 
 test crossings-values {values land under their row and corner} -setup {

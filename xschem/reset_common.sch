@@ -181,11 +181,11 @@ C {lab_pin.sym} 2240 1180 0 0 {name=l92 lab=armed_n}
 C {lab_pin.sym} 2280 1210 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 2280 1180 0 1 {name=l94 lab=vss}
 T {common-mode filter} -40 1360 0 0 0.3 0.3 {}
-T {count falls from vdd only while charge is high and reaches vmid after about 22 ms, longer than a mains period; any return inside fills it again} -40 1400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CCOUNT model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+T {count falls from vdd only while charge is high and reaches vmid after about 21 ms, longer than a mains period; any return inside fills it again} -40 1400 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CCOUNT model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 1 {name=l95 lab=count}
 C {lab_pin.sym} 0 1530 0 1 {name=l96 lab=vss}
-T {about 5 pF} 60 1460 0 0 0.15 0.15 {}
+T {about 4.6 pF} 60 1460 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MPCOUNTA L=1 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 380 1500 0 0 {name=l98 lab=charge}

@@ -57,7 +57,9 @@ xcgb gb zero sky130_fd_pr__cap_mim_m3_1 W=110 L=110 MF=1
 .control
 set num_threads=1
 
-* operating point with no nodeset, settled state expected
+* operating point with no nodeset, settled state expected; noopiter, because the first plain iteration
+* meets a singular matrix at the pump's phase nodes at ss_cold before gmin stepping
+option noopiter
 op
 let rst_op_mv = 1000*abs(v(rst))
 echo "rst_op_mv = $&rst_op_mv"

@@ -1,6 +1,6 @@
 # Julvane
 
-Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 20 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level. The same timer fires again when the differential output stays beyond about 150 mV or an output within about 140 mV of a rail for about 2 ms, which restores the channel after an overload, and when the output common mode stays more than 20 to 25 mV from vmid for about 23 ms, longer than a mains period, which recentres the gates after the supply has moved. The common-mode trigger is armed only once the common mode has stayed inside for 5 to 15 ms after a release, so a 50 Hz common mode never fires it and a hold, which always recentres the common mode, never arms it. During a hold rst is lifted to about 1.6 vdd by a charge pump whose ring runs only while rst is short of that level.
+Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 20 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output until the supply has settled, so the channel starts with the electrodes at any DC level. The same timer fires again when the differential output stays beyond about 150 mV or an output within about 140 mV of a rail for about 2 ms, which restores the channel after an overload, and when the output common mode stays more than 20 to 25 mV from vmid for about 23 ms, longer than a mains period, which recentres the gates after the supply has moved. The common-mode trigger is armed only once the common mode has stayed inside for 4.7 to 14.8 ms after a release, so a 50 Hz common mode never fires it and a hold, which always recentres the common mode, never arms it. During a hold rst is lifted to about 1.6 vdd by a charge pump whose ring runs only while rst is short of that level.
 
 ```
         electrode                        channel
@@ -116,6 +116,38 @@ make plots                         # datasheet plots in doc/plots from fresh run
 The bias block has two equal-ratio dividers at mid-supply: vcm, which only the DDA's reference gates see (the core's vmid pin takes it), and vmid, which serves the reset block and is the channel's pin for the next stage. A gate that follows the outputs, such as a reset pair's, would otherwise move the loop's own reference and close a second, positive common-mode loop (see `doc/failures.rst`). The benches feed iref (100 nA) from vdd, so it counts in the supply power, and those that start from a supply ramp ramp iref with it (see `doc/failures.rst`). vbn comes from eight W=4 L=4 units in weak inversion, which leave 185 mV for the source of iref at ss_cold (iref_compliance row, ac bench).
 
 The DDA's sense inputs are pins of the core of their own (sensea and senseb), which the channel joins to outa and outb. The loop_cm benches cut the common-mode loop there, so they run on the drawn core as well as on its schematic.
+
+## Reset
+
+The reset block is a SPICE level (`spice/reset.spice`) over seven xschem leaves. Every current in it comes from vbn, through W=4 L=4 units or W=4 L=16 devices, one of which carries about the current of four units in series.
+
+| Leaf | Function |
+|---|---|
+| reset_timer | CR of 6.3 pF on vdd, emptied to vmid by about 1 nA, sets every hold; done, hold and release from a comparator against vmid; a fire from either filter fills CR |
+| reset_pump | five-stage ring of about 15 kHz, phases and a cross-coupled doubler that lift rst during a hold; the ring runs only while rst, read through a capacitive divider against vmid, is below about 1.6 vdd |
+| reset_window | four pairs with a one-sided tail and a poly resistor, whose offsets set the common-mode window at 21 to 23 mV |
+| reset_differential | four pairs weighted 1 to 10, tripping at about 160 mV of differential output |
+| reset_rails | a five-diode tap string and two pairs, tripping with an output within 120 to 165 mV of a rail |
+| reset_restore | the 2 ms overload filter and its fire; a common-mode fire also empties it, so every hold lasts until CR is full |
+| reset_common | the common-mode filter of about 21 ms, counted by 1/64 of an R-2R ladder of W=4 L=16 devices into 4.6 pF, and the arm timer, which arms the trigger only after the common mode has stayed inside for 4.7 to 14.8 ms after a release |
+
+The reset block bench (`benches/blocks/reset.sp`) drives the block from ideal outputs and gives these figures (`signoff sim signoff/julvane.toml reset reset_lockout --corner tt,ss_cold,ff_hot --samples 0` on commit FILTERCOMMIT, block schematics, gmin 1e-18).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| power-on hold after the ramp (t_release_ms) | 1.80 ms | 2.26 ms | 1.22 ms |
+| rst during the hold (rst_hold_v) | 0.98 V | 0.90 V | 1.01 V |
+| rst droop between top-ups (rst_droop_v) | 2.3 mV | 0.03 mV | 109 mV |
+| hold of a later fire (hold_ms) | 1.24 ms | 0.90 ms | 1.09 ms |
+| window above and below vmid | 22.4, 22.4 mV | 23.2, 22.7 mV | 21.3, 21.4 mV |
+| common-mode filter (cm_filter_ms) | 21.4 ms | 21.2 ms | 20.8 ms |
+| arm time after a release (arm_ms) | 9.4 ms | 14.8 ms | 4.7 ms |
+| restore threshold, differential | 161 mV | 156 mV | 165 mV |
+| restore filter | 1.88 ms | 1.94 ms | 2.04 ms |
+| rail distance, high and low | 141, 144 mV | 132, 132 mV | 122, 165 mV |
+| supply current of the block | 54.7 nA | 51.6 nA | 173 nA |
+
+The reset_mains bench puts 37.5 mV peak of 50 Hz on both outputs, 1.5 times the widest window allowed, for 200 ms from power-up, and the block never fires. The reset_lockout bench holds a 37.5 mV error for 75 ms: the block fires once, 20.8 to 21.4 ms after the error began, never again while it is held, and once more when the error comes back after 25 ms inside.
 
 ## Layout
 
