@@ -257,7 +257,7 @@ Both timing capacitors start at 0 V at power-up, so the common-mode comparator s
 Pump droop at ff_hot
 --------------------
 
-The regulated pump held rst within 17 mV between top-ups at tt and ss_cold, but at ff_hot rst fell from 1.20 to 0.86 V between top-ups. With the ring stopped, one of the cross-coupled pmos has pump1 at 2 vdd on its gate and rst on its source, about 0.1 V of reverse drive, and at L=1 it passed about 0.3 nA of rst into the other pump node. Both are L=4 now, and the droop at ff_hot is 0.16 V.
+The regulated pump held rst within 17 mV between top-ups at tt and ss_cold, but at ff_hot rst fell from 1.20 to 0.86 V between top-ups. With the ring stopped, one of the cross-coupled pmos has pump1 at 2 vdd on its gate and rst on its source, about 0.1 V of reverse drive, and at L=1 it passed about 0.3 nA of rst into the other pump node. Both are L=4 now, which left 0.19 V at ff_hot, most of it the overshoot of the stroke that passes the target. The pump capacitors were then halved to about 0.1 pF, and the droop at ff_hot is 0.11 V.
 
 No model bin for long single devices
 ------------------------------------
@@ -266,7 +266,12 @@ A W=4 nmos of L=24 to 100 um has no model in the kit's combined library ("could 
 
 Over 30 mismatch samples at tt the swing bench gave its figure in 29 (at most 13.8 mV, sample 6), and in sample 16 it printed "swing off target" with 0.23 mV of differential output at 45 ms (``signoff sim signoff/julvane.toml swing --corner tt --samples 30`` on commit 5e49834). A rerun of that sample's deck under signoff's start-up file, with the reset block's detector outputs recorded, showed the common mode at 7.9 mV before the step and 13.8 mV after it, the common-mode-high detector tripping at 30.4 ms and rst firing at 32.45 ms, after which the hold had recentred both outputs. The same deck without the start-up file (no hsa compatibility mode) did not fire and ended at 134 mV, so a rerun of a sample must use the start-up file that signoff writes (SPICE_USERINIT_DIR set to the run's spice folder). The window edge of that sample lies within the common mode that 134 mV of swing leaves. At ff_hot samples 16 and 19 end in the same way (under 0.4 mV of differential output at 45 ms), and their decks were not rerun. All 30 samples at ss_cold give their figure (at most 16.8 mV). The row stays in the pending list until the detectors' and the DDA's offsets leave it room.
 
+Truncated hold after a common-mode fire
+---------------------------------------
+
+A common-mode fire ended as soon as the hold began, since the hold itself disarms the trigger. The timer's capacitor was then filled only as long as the comparator took to see it pass vmid, and at ff_hot the hold that followed could be a few microseconds long. In drift_end at ff_hot, mismatch sample 6 (``signoff run signoff/julvane.toml`` on commit d4f4b30), such a fire disarmed the trigger without lifting rst, the common mode ran out to 122 mV and stayed there, locked out. A common-mode fire now also empties the restore filter's capacitor, so every hold is started by the restore fire, which lasts until the hold has refilled that capacitor and so until the timer's capacitor is full.
+
 Re-fires just after the drift window
 ------------------------------------
 
-With the common-mode filter at 22.4 to 23.1 ms, drift_end at ff_hot re-fired after 130 ms in two of its 30 mismatch samples (samples 5 and 15, at 130.7 and 130.2 ms, ``signoff sim signoff/julvane.toml drift_end --corner ff_hot --samples 30`` on commit 6f63aec), where the supply_drift_end_refires_mismatch row allows none. In both, the common mode had left the window for the last time near 108 ms, just before the supply stopped at 110 ms, so the fire came one filter time later. An earlier run of the same samples on commit d4f4b30 also ended one sample 122 mV off: a common-mode fire there ended as soon as the hold began, left CR barely above vmid, and the hold was too short to lift rst while the trigger disarmed; the fix is the restore filter's note above (a common-mode fire empties the restore filter). The count capacitor was then cut from 5.0 to 4.6 pF, which puts the filter at 20.8 to 21.4 ms, still longer than a mains period, and all 30 samples pass (worst 20.0 mV, sample 7, no re-fire).
+With the common-mode filter at 22.4 to 23.1 ms, drift_end at ff_hot re-fired after 130 ms in two of its 30 mismatch samples (samples 5 and 15, at 130.7 and 130.2 ms, ``signoff sim signoff/julvane.toml drift_end --corner ff_hot --samples 30`` on commit 6f63aec), where the supply_drift_end_refires_mismatch row allows none. In both, the common mode had left the window for the last time near 108 ms, just before the supply stopped at 110 ms, so the fire came one filter time later. An earlier run of the same samples on commit d4f4b30 also ended one sample 122 mV off: a common-mode fire there ended as soon as the hold began, left CR barely above vmid, and the hold was too short to lift rst while the trigger disarmed; the fix is in the note on the truncated hold above. The count capacitor was then cut from 5.0 to 4.6 pF, which puts the filter at 20.8 to 21.4 ms, still longer than a mains period, and all 30 samples pass (worst 20.0 mV, sample 7, no re-fire).
