@@ -275,3 +275,8 @@ Re-fires just after the drift window
 ------------------------------------
 
 With the common-mode filter at 22.4 to 23.1 ms, drift_end at ff_hot re-fired after 130 ms in two of its 30 mismatch samples (samples 5 and 15, at 130.7 and 130.2 ms, ``signoff sim signoff/julvane.toml drift_end --corner ff_hot --samples 30`` on commit 6f63aec), where the supply_drift_end_refires_mismatch row allows none. In both, the common mode had left the window for the last time near 108 ms, just before the supply stopped at 110 ms, so the fire came one filter time later. An earlier run of the same samples on commit d4f4b30 also ended one sample 122 mV off: a common-mode fire there ended as soon as the hold began, left CR barely above vmid, and the hold was too short to lift rst while the trigger disarmed; the fix is in the note on the truncated hold above. The count capacitor was then cut from 5.0 to 4.6 pF, which puts the filter at 20.8 to 21.4 ms, still longer than a mains period, and all 30 samples pass (worst 20.0 mV, sample 7, no re-fire).
+
+Pump ring stalled at fs and 70 C
+--------------------------------
+
+At the fs_hot_065 crossing (``make crossings`` on commit aa5c5e8) the power-on hold left rst at 0.16 V, so the gates were 270 mV from the outputs at the release, and the channel ended 263 mV off. The ring was enabled, but every node sat between 0.43 and 0.65 V and the phase inverter never switched: each stage's W=1 L=1 LVT pmos, close to its threshold at fs and 70 C, carried as much as the 12.5 nA unit that pulls the stage down, so the stages had no gain left. The ring's pmos are now L=4, and the ring swings rail to rail at that crossing.

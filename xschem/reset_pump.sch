@@ -11,8 +11,8 @@ C {iopin.sym} -400 -140 0 0 {name=p4 lab=rst}
 C {iopin.sym} -400 -120 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 T {pump clock} -40 -160 0 0 0.3 0.3 {}
-T {ring of five, each falling edge starved by one W=4 L=4 unit into 0.4 pF, about 15 kHz at every corner, and run stops it with ring1 high} -40 -120 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPRING1 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {ring of five, each falling edge starved by one W=4 L=4 unit into 0.4 pF, about 15 kHz at every corner, and run stops it with ring1 high; the pmos are L=4, because at L=1 a stage's pmos near its threshold outran the unit at fs and 70 C, every node sat above 0.43 V and the ring stalled} -40 -120 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPRING1 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ring5}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ring1}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 420 0 1 {name=l20 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 200 0 0 {name=CRING1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 1 {name=l21 lab=ring1}
 C {lab_pin.sym} 300 230 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPRING2 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPRING2 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l24 lab=ring1}
 C {lab_pin.sym} 620 30 0 1 {name=l25 lab=ring2}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 620 280 0 1 {name=l34 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CRING2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 1 {name=l35 lab=ring2}
 C {lab_pin.sym} 900 230 0 1 {name=l36 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPRING3 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MPRING3 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l38 lab=ring2}
 C {lab_pin.sym} 1220 30 0 1 {name=l39 lab=ring3}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1220 280 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=CRING3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 1 {name=l49 lab=ring3}
 C {lab_pin.sym} 1500 230 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MPRING4 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=MPRING4 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1780 0 0 0 {name=l52 lab=ring3}
 C {lab_pin.sym} 1820 30 0 1 {name=l53 lab=ring4}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1820 280 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CRING4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 1 {name=l63 lab=ring4}
 C {lab_pin.sym} 2100 230 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPRING5 L=1 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPRING5 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 2380 0 0 0 {name=l66 lab=ring4}
 C {lab_pin.sym} 2420 30 0 1 {name=l67 lab=ring5}
