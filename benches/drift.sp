@@ -28,7 +28,8 @@ set wr_vecnames
 * poly resistor model, whose resistance turns negative beyond about 1 kV. The KLU solver is used because
 * the default one took 25 times longer at tt with the reset block's nodes near 1e-30 V.
 option gmin=1e-18 method=gear klu noopiter
-tran 50u 150m 0 50u
+* steps of at most 20 us, since at 50 us ff_hot mismatch sample 18 stopped on a step too small at a hold
+tran 50u 150m 0 20u
 
 let error = 1000*abs((v(outp) + v(outn))/2 - v(vdd)/2)
 meas tran vocm_error_mv find error at=130m

@@ -3,7 +3,7 @@ Julvane ECG front-end channel
 
 Julvane is one differential ECG channel for a wearable patch that runs straight from a single solar cell. It amplifies the electrode voltage by 19.6 dB from below 1 Hz to beyond 9 kHz, at 0.55 to 0.65 V and 0 to 70 C, on SKY130, and draws 2.4 uA at 0.60 V and 27 C with its 100 nA reference counted.
 
-Each half is an inverter of LVT devices with a 22 pF MIM input capacitor and a 2 pF MIM feedback capacitor, so the midband gain is Cin/Cf reduced by the inverter's finite gain. Pseudo-resistors across Cf set the inverter at its trip point. A DDA compares the mean of the two outputs with mid-supply and moves both trip points through the wells, the NMOS p-well (over deep n-well) and the PMOS n-well driven in phase. A power-on timer holds a switch from each gate to its output for 1 to 3 ms after the supply ramp, and fires again after an overload or a lost common mode.
+Each half is an inverter of LVT devices with a 22 pF MIM input capacitor and a 2 pF MIM feedback capacitor, so the midband gain is Cin/Cf reduced by the inverter's finite gain. Pseudo-resistors across Cf set the inverter at its trip point. A DDA compares the mean of the two outputs with mid-supply and moves both trip points through the wells, the NMOS p-well (over deep n-well) and the PMOS n-well driven in phase. A power-on timer holds a switch from each gate to its output for 1 to 3 ms after the supply ramp. It fires again after about 2 ms of overload, and after about 21 ms of a lost common mode, longer than a mains period, once the common mode has stayed inside its window for 5 to 15 ms since the last release.
 
 .. code-block:: text
 
@@ -352,7 +352,7 @@ Differential and common-mode loop gains (run D), by double injection at the inve
 .. image:: plots/startup.png
    :alt: outputs, common mode and rst from a 100 us supply ramp
 
-Start-up from a 100 us supply ramp with both electrodes at 0 V (run D). rst is pumped to about twice vdd during the hold.
+Start-up from a 100 us supply ramp with both electrodes at 0 V (run D). During the hold rst is pumped to about 1.6 vdd and topped up whenever it droops below that, which at ff_hot shows as a sawtooth.
 
 .. image:: plots/restore.png
    :alt: outputs and rst after a 300 mV differential electrode step

@@ -145,7 +145,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - 27
      - 80 mV peak of 50 Hz common mode on both electrodes at ff_hot took the output common mode out of the re-fire window within a mains period, and rst fired nine times in 62 ms, since the 2 ms filter is shorter than half a mains period and every hold armed the lockout again.
      - high
-     - A common-mode filter of 22.4 to 23.1 ms over the corners, emptied by any return inside, and a trigger armed only once the common mode has stayed inside for 4.7 to 14.8 ms after a release, so a hold never arms it. The body drive through a third electrode is not built yet.
+     - A common-mode filter of 20.8 to 21.4 ms over the corners, emptied by any return inside, and a trigger armed only once the common mode has stayed inside for 4.7 to 14.8 ms after a release, so a hold never arms it. The body drive through a third electrode is not built yet.
      - reset_common_filter, reset_mains_refires (37.5 mV peak of 50 Hz at the reset's inputs for 200 ms) and reset_lockout rows at every corner; mains_cm_refires and mains_cm_gain rows at every corner (``benches/mains_cm.sp``, 30 mV peak at the electrodes); the body drive and the standards' arrangement are not built yet
    * - 28
      - A 15 kHz pump ring clocked through every hold and took most of the Newton iterations of the startup and drift runs, and their 180 mismatch transients made CI 86 minutes on 8 cores.

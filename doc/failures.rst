@@ -280,3 +280,8 @@ Pump ring stalled at fs and 70 C
 --------------------------------
 
 At the fs_hot_065 crossing (``make crossings`` on commit aa5c5e8) the power-on hold left rst at 0.16 V, so the gates were 270 mV from the outputs at the release, and the channel ended 263 mV off. The ring was enabled, but every node sat between 0.43 and 0.65 V and the phase inverter never switched: each stage's W=1 L=1 LVT pmos, close to its threshold at fs and 70 C, carried as much as the 12.5 nA unit that pulls the stage down, so the stages had no gain left. The ring's pmos are now L=4, and the ring swings rail to rail at that crossing.
+
+Time step too small in a drift sample
+-------------------------------------
+
+The clean-clone run of ``.ci/run`` on commit 730cdf7 lost drift_end at ff_hot, mismatch sample 18: ngspice stopped at 52.9 ms with a time step too small on the electrode source's branch, at a reset hold, with steps of at most 50 us. The same deck with steps of at most 20 us runs through (7.49 mV at 130 ms), and both drift benches now take that step.

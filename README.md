@@ -267,7 +267,7 @@ The kit's junction diodes carry no noise, and the pseudo-resistor's resistance i
 
 The gatepath bench runs at ff_hot, the corner of its row. At ss_cold its last operating point, with the gate left floating, does not converge, so the gate-path resistance at the other corners is taken from the model bench's own deck (`benches/model/gatepath.sp`), which leaves that point out.
 
-The operating-point benches (ac, noise, cmrr and the loops) run at ngspice's default gmin of 1e-12 S, which puts of the order of 1e12 ohm across every junction, so the high-pass corner printed by the ac bench (0.13 to 0.32 Hz) is the simulator's. The gatepath, startup, startup_vdd, drift, drift_end, swing, mains_cm and recovery benches run at gmin 1e-18, and the transients among them use gear integration and the KLU solver (see `doc/failures.rst`).
+The operating-point benches (ac, noise, cmrr and the loops) run at ngspice's default gmin of 1e-12 S, which puts of the order of 1e12 ohm across every junction, so the high-pass corner printed by the ac bench (0.13 to 0.32 Hz) is the simulator's. The gatepath, startup, startup_vdd, drift, drift_end, swing, mains_cm, recovery, reset, reset_mains and reset_lockout benches run at gmin 1e-18, and the transients among them use gear integration and the KLU solver (see `doc/failures.rst`).
 
 The kit's res_xhigh_po_0p35 model, which sets the DDA's well split and the reset window, has a strong temperature coefficient in ngspice (6.53, 5.68 and 4.83 Mohm at 0, 27 and 70 C for L = 770, a DC run of the resistor alone, not kept in the project) and a voltage coefficient that turns its resistance negative beyond about 1 kV, which a Newton step can reach. Transient steps landed there at the taps of a divider of unit resistors, so the DDA's well divider has no tap between resistors, and the startup bench takes steps of at most 2 us.
 
