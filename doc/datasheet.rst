@@ -108,36 +108,43 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - A
    * - The same, schematic
      - 19.64
-     - 19.64
+     - 19.67
      - 19.67
      - dB
      - schematic
      - D
    * - Gain from power-up, 2 mVpp at 40 Hz
-     - 19.596
-     - 19.596
-     - 19.623
+     - 19.595
+     - 19.595
+     - 19.633
      - dB
      - extracted
      - A
    * - Gain of the model at 40 Hz
-     - 19.567
-     - 19.567
-     - 19.594
+     - 19.571
+     - 19.571
+     - 19.597
      - dB
      - model
      - A
    * - Model against the extracted channel
-     - 0.0012
-     - 0.0040
-     - 0.0062
+     - 0.0006
+     - 0.0006
+     - 0.0026
      - dB
      - model, extracted
      - A
+   * - 40 Hz gain with 30 mV peak of 50 Hz on both electrodes, against the .ac gain, gmin 1e-18
+     - 0.004
+     - 0.004
+     - 0.168
+     - dB
+     - extracted
+     - A
    * - Low-pass corner, -3 dB, default gmin
      - 9.59
-     - 136
-     - 813
+     - 137
+     - 912
      - kHz
      - extracted
      - A
@@ -165,7 +172,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
    * - Input noise density at 1 Hz
      - 701
      - 821
-     - 1004
+     - 1027
      - nV/rtHz
      - extracted
      - A
@@ -177,120 +184,162 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - extracted
      - A
    * - CMRR at 50 Hz, worst of 30 mismatch samples at tt
-     - 65.2
-     -
-     -
+     - 64.2
+     - 
+     - 
      - dB
      - extracted
      - A
    * - THD, 5 mVpp at 40 Hz, tt only
-     -
-     - 0.228
-     -
+     - 
+     - 0.213
+     - 
      - %
      - extracted
      - A
    * - Differential phase margin
-     - 98.0
+     - 98.1
      - 98.2
      - 98.3
      - deg
      - extracted
      - A
    * - Common-mode phase margin
-     - 81.4
-     - 84.0
-     - 85.4
+     - 78.5
+     - 90.4
+     - 90.4
      - deg
      - extracted
      - A
    * - Common-mode loop gain at 1 mHz
-     - 19.2
-     - 45.2
-     - 45.2
+     - 27.1
+     - 46.6
+     - 46.6
      - dB
      - extracted
      - A
    * - Output common mode from vdd/2 at the operating point
      - 0.15
      - 0.15
-     - 1.64
+     - 1.12
      - mV
      - extracted
      - A
    * - Output common mode from vdd/2, 10 ms after the supply ramp, gmin 1e-18
+     - 0.16
      - 0.19
-     - 0.19
-     - 1.14
+     - 0.93
      - mV
      - extracted
      - A
    * - The same, worst of 30 mismatch samples at each corner
-     -
-     -
-     - 9.24
+     - 
+     - 
+     - 12.3
+     - mV
+     - extracted
+     - A
+   * - DDA reference vcm from vdd/2 at the power-on release, gmin 1e-18
+     - 0.02
+     - 0.02
+     - 2.22
      - mV
      - extracted
      - A
    * - Output common mode at 134 mV of differential output, gmin 1e-18
-     - 1.01
-     - 1.08
-     - 4.67
+     - 0.66
+     - 1.07
+     - 3.26
+     - mV
+     - extracted
+     - A
+   * - The same, worst of 30 mismatch samples at each corner
+     - 
+     - 
+     - 17.6
      - mV
      - extracted
      - A
    * - Output common mode 20 ms after the supply moves across its range, gmin 1e-18
+     - 0.08
      - 0.17
-     - 0.17
-     - 6.01
+     - 3.77
+     - mV
+     - extracted
+     - A
+   * - The same, worst of 30 mismatch samples at each corner
+     - 
+     - 
+     - 27.1
      - mV
      - extracted
      - A
    * - Reset hold after the supply ramp, reset block alone, gmin 1e-18
-     - 1.24
-     - 1.98
-     - 2.48
+     - 1.21
+     - 1.80
+     - 2.27
+     - ms
+     - schematic
+     - A
+   * - rst during a hold, reset block alone
+     - 0.93
+     - 1.02
+     - 1.02
+     - V
+     - schematic
+     - A
+   * - Common-mode error time that fires the reset, reset block alone
+     - 20.75
+     - 21.38
+     - 21.38
+     - ms
+     - schematic
+     - A
+   * - Time inside the window after a release that arms the common-mode trigger, reset block alone
+     - 4.7
+     - 9.4
+     - 14.8
      - ms
      - schematic
      - A
    * - Back to the linear range after a 300 mV electrode step, gmin 1e-18
-     - 2.02
-     - 2.02
-     - 2.21
+     - 2.00
+     - 2.00
+     - 2.32
      - ms
      - extracted
      - A
    * - Supply current, iref included
-     - 0.570
-     - 2.44
-     - 18.4
+     - 0.506
+     - 2.45
+     - 20.2
      - uA
      - extracted
      - A, C
    * - Supply power, iref included
-     - 0.313
-     - 1.46
-     - 11.9
+     - 0.278
+     - 1.47
+     - 13.1
      - uW
      - extracted
      - A, C
    * - Inverter current, both halves, at the operating point
      - 0.124
-     - 2.06
-     - 15.6
+     - 2.07
+     - 18.0
      - uA
      - extracted
      - A
    * - Well-junction current as a share of the inverter current
      - 0.006
      - 0.006
-     - 0.060
+     - 0.114
      - %
      - extracted
      - A
    * - Voltage left for the iref source
      - 185
-     - 280
+     - 281
      - 391
      - mV
      - extracted
@@ -310,19 +359,19 @@ Runs
      - Command
      - Netlist
    * - A
-     - ``.ci/run`` on a clean clone of commit 9af994d, whose ``make test`` runs ``signoff run signoff/julvane.toml``
+     - ``.ci/run`` on a clean clone of commit 619bf8a, whose ``make test`` runs ``signoff run signoff/julvane.toml``
      - core extracted from build/layout/core.gds (capacitance only), the other blocks from their schematics, and the model in Icarus with the parameters that the model bench measured
    * - B
      - ``signoff sim signoff/julvane.toml model --corner tt,ss_cold,ff_hot`` on commit 7ba2ebe, and the same on a copy with ``tests/faults/ota_length.patch`` applied
      - the same as A
    * - C
-     - ``signoff sim signoff/julvane.toml power --corner ss_cold`` on commit 18e89b2
+     - ``signoff sim signoff/julvane.toml power --corner ss_cold`` on commit 619bf8a
      - the same as A
    * - D
-     - ``make plots`` (``sweeps/plots.toml``) on commit 9af994d
+     - ``make plots`` (``sweeps/plots.toml``) on commit aa5c5e8, whose circuits differ from those of run A only in the pump ring's pmos (L=1 there, L=4 in A)
      - extracted as in A and, with ``--schematic``, every block from its schematic
    * - E
-     - ``make crossings`` on commit 8b47001
+     - ``make crossings`` on the circuits of commit 328560c, those of run A
      - every block from its schematic
    * - F
      - ``make records`` with the tt parameters of run B
@@ -391,7 +440,7 @@ The kit's sf and fs corners move the NMOS and PMOS thresholds in opposite direct
 Model
 -----
 
-``model/julvane_channel.sv`` is the channel's real-number model for Icarus. Its parameters at each corner come from block simulations of the same netlist (run A): the MIM capacitors of the front end, the inverters' open-loop gain, transconductance and capacitances in the extracted core with the DDA on the wells, the gate-to-output resistance and the reset hold. The model agrees with the extracted channel's .ac gain at 40 Hz within 0.0062 dB at every corner.
+``model/julvane_channel.sv`` is the channel's real-number model for Icarus. Its parameters at each corner come from block simulations of the same netlist (run A): the MIM capacitors of the front end, the inverters' open-loop gain, transconductance and capacitances in the extracted core with the DDA on the wells, the gate-to-output resistance, the trip point at both supply ends, the wells' reach, and every threshold and time of the reset from the reset block bench and a slow supply ramp. The model agrees with the extracted channel's .ac gain at 40 Hz within 0.0026 dB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -404,23 +453,23 @@ Model
      - Cp (fF)
    * - tt
      - 19.571
-     - 19.567
+     - 19.571
      - 40.13
-     - 45.9
-     - 1996
+     - 46.1
+     - 1998
    * - ss_cold
      - 19.599
-     - 19.593
+     - 19.597
      - 40.00
      - 3.41
      - 1793
    * - ff_hot
-     - 19.595
-     - 19.594
-     - 40.96
-     - 266.5
-     - 2312
+     - 19.592
+     - 19.589
+     - 40.91
+     - 299.5
+     - 2375
 
-With the inverters' channel length typed as 0.6 um in place of 2.6 um (the planted fault ``tests/faults/ota_length.patch``, run B), a0 falls to 28.8 to 29.5 dB, the extracted channel's gain to 17.50, 17.75 and 17.63 dB at tt, ss_cold and ff_hot, and the model's gain moves with it by 2.07, 1.85 and 1.97 dB from its run B values to 17.50, 17.74 and 17.63 dB, still within 0.006 dB of the channel.
+On the netlists before the OTA's dummies were tied to their wells, with the inverters' channel length typed as 0.6 um in place of 2.6 um (the planted fault ``tests/faults/ota_length.patch``, run B), a0 falls to 28.8 to 29.5 dB, the extracted channel's gain to 17.50, 17.75 and 17.63 dB at tt, ss_cold and ff_hot, and the model's gain moves with it by 2.07, 1.85 and 1.97 dB from its run B values to 17.50, 17.74 and 17.63 dB, still within 0.006 dB of the channel.
 
 The long records of ``doc/records.rst`` run on the model with the tt parameters of run B (run F). The model's distortion comes from its tanh transfer curve alone and reads 0.0015% at 5 mVpp, far below the 0.228% of the transistors, so the model is not a source of THD figures. Its input-referred noise over 1 to 200 Hz is 1.75 uVrms from a 10 s record and 1.65 uVrms from its densities, against 1.64 uVrms from .noise (run A). After a 300 mV electrode step it fires 2.01 ms later and releases 1.95 ms after that, where the transistors return to the linear range after 2.02 ms (run A).

@@ -274,7 +274,7 @@ A common-mode fire ended as soon as the hold began, since the hold itself disarm
 Re-fires just after the drift window
 ------------------------------------
 
-With the common-mode filter at 22.4 to 23.1 ms, drift_end at ff_hot re-fired after 130 ms in two of its 30 mismatch samples (samples 5 and 15, at 130.7 and 130.2 ms, ``signoff sim signoff/julvane.toml drift_end --corner ff_hot --samples 30`` on commit 6f63aec), where the supply_drift_end_refires_mismatch row allows none. In both, the common mode had left the window for the last time near 108 ms, just before the supply stopped at 110 ms, so the fire came one filter time later. An earlier run of the same samples on commit d4f4b30 also ended one sample 122 mV off: a common-mode fire there ended as soon as the hold began, left CR barely above vmid, and the hold was too short to lift rst while the trigger disarmed; the fix is in the note on the truncated hold above. The count capacitor was then cut from 5.0 to 4.6 pF, which puts the filter at 20.8 to 21.4 ms, still longer than a mains period, and all 30 samples pass (worst 20.0 mV, sample 7, no re-fire).
+With the common-mode filter at 22.4 to 23.1 ms, drift_end at ff_hot re-fired after 130 ms in two of its 30 mismatch samples (samples 5 and 15, at 130.7 and 130.2 ms, ``signoff sim signoff/julvane.toml drift_end --corner ff_hot --samples 30`` on commit 6f63aec), where the supply_drift_end_refires_mismatch row allows none. In both, the common mode had left the window for the last time near 108 ms, just before the supply stopped at 110 ms, so the fire came one filter time later. An earlier run of the same samples on commit d4f4b30 also ended one sample 122 mV off: a common-mode fire there ended as soon as the hold began, left CR barely above vmid, and the hold was too short to lift rst while the trigger disarmed; the fix is in the note on the truncated hold above. The count capacitor was then cut from 5.0 to 4.6 pF, which puts the filter at 20.8 to 21.4 ms, still longer than a mains period, and all 30 samples passed (worst 20.0 mV, sample 7, no re-fire). With the drift benches' steps then cut to 20 us, the clean-clone run of ``.ci/run`` on commit 619bf8a found sample 6 firing at 65.8, 95.7 and 131.2 ms: its common mode left the window as the supply stopped, and the fire came one filter time later. The row stays in the pending list, since a filter shorter than a mains period is not an option.
 
 Pump ring stalled at fs and 70 C
 --------------------------------

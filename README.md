@@ -21,55 +21,45 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from the `signoff run signoff/julvane.toml` that `.ci/run` made on a clean clone of commit 9af994d. Every row ran with core extracted from its drawing (capacitance only) and the other blocks from their xschem schematics. Mismatch rows are the worst of 30 fixed-seed samples. The startup, drift, swing, recovery and gatepath benches run at gmin 1e-18 and the others at ngspice's default of 1e-12 S, and every operating-point bench prints rst, which the rst row holds low.
+Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from the `signoff run signoff/julvane.toml` that `.ci/run` made on a clean clone of commit 619bf8a with an empty HOME, which took 31 min 1 s on this 8-core machine. Every row ran with core extracted from its drawing (capacitance only) and the other blocks from their xschem schematics. Mismatch rows are the worst of 30 fixed-seed samples at each corner (cmrr at tt). The transient benches run at gmin 1e-18 and the operating-point benches at ngspice's default of 1e-12 S, and every operating-point bench prints rst, which the rst rows hold low. The same run passes `signoff run signoff/core.toml` (DRC, LVS, the margin row on the drawn core, the missing deep n-well caught by LVS and the deleted deep n-well via caught by `make wellcheck`) and catches both planted faults of the channel, the DDA's swapped sense inputs (startup) and the inverters' channel length typed short (gain). The core configuration ends SIGNOFF PASS. The channel's run failed one row, the re-fires of drift_end over mismatch (sample 6 at ff_hot fired at 131.2 ms, 21 ms after its common mode left the window as the supply stopped); that row is now in `signoff/pending`, which also lists the two items whose reason starts with 'tool:', which own checks stand in for, the crossings, which run outside CI, the CI time, and the stretch rows of power, which gate nothing.
 
 | Row | Limit | Result | Bench | Corner |
 |---|---|---|---|---|
 | Input-referred noise, 1 to 200 Hz | at most 5 uVrms | 2.00 uVrms | noise | ss_cold |
 | Input-referred noise at tt (stretch) | at most 3 uVrms | 1.64 uVrms | noise | tt |
 | Midband gain at 40 Hz | 18 to 21 dB | 19.57 to 19.60 dB | ac | all three |
-| CMRR at 50 Hz | at least 45 dB | 65.2 dB | cmrr | tt, sample 16 |
-| Differential phase margin | at least 60 deg | 98.0 deg | loop_dm | ff_hot |
-| Common-mode phase margin | at least 45 deg | 81.4 deg | loop_cm | ss_cold |
-| Common mode 10 ms after the supply ramp | at most 30 mV | 1.14 mV | startup | ff_hot |
-| The same over mismatch | at most 30 mV | 9.24 mV | startup | ff_hot, sample 16 |
-| Re-fires after the power-up release | none | none | startup | all three |
-| The same over mismatch | none | none | startup | all three |
-| Supply power, iref included | at most 5 uW | 1.46 uW | power | tt |
-| Supply power (stretch) | 1 uW at tt, 10 uW at ff_hot | 1.46 uW and 11.9 uW, not met | power | tt, ff_hot |
-| Transient gain from power-up | 18 to 21 dB | 19.60 to 19.62 dB | function | tt, ff_hot |
-| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.228% | thd | tt |
-| Model gain against the transistors | at most 0.5 dB | 0.0062 dB | model | ss_cold |
-| Common mode at the operating point | at most 30 mV | 1.64 mV | ac | ff_hot |
-| Well-junction share of the OTA current | at most 5% | 0.060% | ac | ff_hot |
-| Common mode 20 ms after the supply crosses its range | at most 30 mV | 6.01 mV | drift | ss_cold |
-| Re-fires once the supply has settled, over mismatch | none | none | drift | all three |
-| Common mode at 134 mV of differential output | at most 30 mV | 4.67 mV | swing | ss_cold |
-| Back to the linear range after a 300 mV step | at most 50 ms | 2.21 ms | recovery | ss_cold |
+| CMRR at 50 Hz | at least 45 dB | 64.2 dB | cmrr | tt, sample 16 |
+| Differential phase margin | at least 60 deg | 98.1 deg | loop_dm | ff_hot |
+| Common-mode phase margin | at least 45 deg | 78.5 deg | loop_cm | ss_cold |
+| Common mode 10 ms after the supply ramp, electrodes at 0 V and at vdd | at most 30 mV | 0.93 mV | startup, startup_vdd | ff_hot |
+| The same over mismatch | at most 30 mV | 12.3 mV | startup, startup_vdd | ff_hot, sample 16 |
+| Re-fires after the power-up release, also over mismatch | none | none | startup, startup_vdd | all three |
+| vcm from vdd/2 at the release | at most 5 mV | 2.22 mV | startup_vdd | ss_cold |
+| Supply power, iref included | at most 5 uW | 1.47 uW | power | tt |
+| Supply power (stretch) | 1 uW at tt, 10 uW at ff_hot | 1.47 uW and 13.1 uW, not met | power | tt, ff_hot |
+| Transient gain from power-up | 18 to 21 dB | 19.60 to 19.63 dB | function | all three |
+| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.213% | thd | tt |
+| Model gain against the transistors | at most 0.5 dB | 0.0026 dB | model | ff_hot |
+| Common mode at the operating point | at most 30 mV | 1.12 mV | ac | ff_hot |
+| Well-junction share of the OTA current | at most 5% | 0.114% | ac | ff_hot |
+| Common mode 20 ms after the supply crosses its range, from 0.60 V and from the far end | at most 30 mV | 3.77 mV | drift, drift_end | ff_hot |
+| The same over mismatch | at most 30 mV | 27.1 mV | drift, drift_end | ff_hot, sample 7 of drift_end |
+| Re-fires once the supply has settled, also over mismatch | none | one in drift_end at ff_hot, sample 6, at 131.2 ms, not met | drift, drift_end | ff_hot |
+| Common mode at 134 mV of differential output | at most 30 mV | 3.26 mV | swing | ss_cold |
+| The same over mismatch | at most 30 mV | 17.6 mV | swing | ff_hot, sample 16 |
+| Re-fires after the release with 30 mV peak of 50 Hz on both electrodes | none | none | mains_cm | all three |
+| 40 Hz gain with that common mode against the .ac gain | at most 0.2 dB | 0.168 dB | mains_cm | ff_hot |
+| Back to the linear range after a 300 mV step | at most 50 ms | 2.32 ms | recovery | ss_cold |
 | Left for the iref source | at least 150 mV | 185 mV | ac | ss_cold |
 | rst at every operating point | at most 10 mV | under 1e-3 mV | ac, noise, cmrr, loop_dm, loop_cm | all |
 | Gate to output, at gmin 1e-18 | at least 5e11 ohm | 5.08e11 ohm | gatepath | ff_hot |
+| rst droop between pump top-ups | at most 0.2 V | 0.110 V | reset | ff_hot |
+| Pump ring moving after the release | never | never | reset | all three |
+| Common-mode filter time | 20 to 25 ms | 20.75 to 21.38 ms | reset | all three |
+| Re-fires under 37.5 mV peak of 50 Hz at the reset's inputs, 200 ms | none | none | reset_mains | all three |
+| A held 37.5 mV error: fires, delay, fires after it has gone, fire when it returns | 1, at most 25 ms, none, at least 1 | 1, 21.38 ms, none, 1 | reset_lockout | all three |
 
-No row moved from the schematic to the extracted core by as much as its margin to the limit. The midband gain fell by 0.06 to 0.07 dB (`make plots`, which draws both), and the pm_common_mode row on core alone, in `signoff/core.toml`, holds on the drawn core as well. The same run of `.ci/run` passes `signoff run signoff/core.toml` (DRC, LVS and the margin row on the drawn core, and the missing deep n-well caught by LVS). Its julvane run catches both planted faults of that configuration, the DDA's swapped sense inputs (startup) and the inverters' channel length typed short (gain), and ends SIGNOFF PASS.
-
-In that run the startup bench ran both electrode levels and the drift bench both starting supplies in series. Each case is now a bench of its own (see Benches below), and the rows of each bench are repeated on its twin. The rows below are those of the split benches and the mains_cm bench. Their figures come from `signoff sim signoff/julvane.toml BENCH --corner CORNER --samples 0 -j 1`, one bench and corner a run, on commit 5e49834 with the same netlists as above. The tt figures are also those of `make sim` on a fresh clone of commit 5c15e96. The mismatch rows come from the same command with `--samples 30` at the corner given, and were not run at the others.
-
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Common mode 10 ms after the supply ramp, electrodes at vdd (startup_vdd) | at most 30 mV | 0.185 mV | 0.400 mV | 1.14 mV | startup_vdd |
-| Re-fires after the power-up release, electrodes at vdd | none | none | none | none | startup_vdd |
-| vcm from vdd/2 at the release (vcm_release) | at most 5 mV | 0.26 mV | 21.4 mV, not met | 0.25 mV | startup |
-| The same, electrodes at vdd (vcm_release_vdd) | at most 5 mV | 0.29 mV | 21.4 mV, not met | 0.12 mV | startup_vdd |
-| Common mode 20 ms after the supply moves from 0.60 V (supply_drift) | at most 30 mV | 0.166 mV | 1.43 mV | 2.96 mV | drift |
-| The same from the far end of the range (supply_drift_end) | at most 30 mV | 0.043 mV | 6.01 mV | 3.55 mV | drift_end |
-| Re-fires once the supply has settled, from the far end | none | none | none | none | drift_end |
-| The drift common mode from the far end over mismatch (supply_drift_end_mismatch) | at most 30 mV | not run | 28.9 mV, sample 16 | not run | drift_end |
-| The drift common mode over mismatch (supply_drift_mismatch) | at most 30 mV | not run | 4.55 mV, sample 7 | not run | drift |
-| The swing common mode over mismatch (swing_common_mode_mismatch) | at most 30 mV | no value in sample 16, not met (13.8 mV in sample 6) | 16.8 mV, sample 6 | no value in samples 16 and 19, not met (10.7 mV in sample 6) | swing |
-| Re-fires after the release under 30 mV peak of 50 Hz (mains_cm_refires) | none | none | none | 1, not met | mains_cm |
-| 40 Hz gain under the same against the .ac gain (mains_cm_gain) | at most 0.2 dB | 0.0046 dB | 0.0005 dB | 0.71 dB, not met | mains_cm |
-
-The rows still open are listed in `signoff/pending`, which CI prints, with what is known of each. The crossings of the plan are recorded in `doc/crossings.rst`, written by `make crossings` (not part of CI).
+The crossings of the plan are recorded in `doc/crossings.rst`, written by `make crossings` (not part of CI), and what they miss is in `signoff/pending`.
 
 ## Commands
 
@@ -131,21 +121,21 @@ The reset block is a SPICE level (`spice/reset.spice`) over seven xschem leaves.
 | reset_restore | the 2 ms overload filter and its fire; a common-mode fire also empties it, so every hold lasts until CR is full |
 | reset_common | the common-mode filter of about 21 ms, counted by 1/64 of an R-2R ladder of W=4 L=16 devices into 4.6 pF, and the arm timer, which arms the trigger only after the common mode has stayed inside for 4.7 to 14.8 ms after a release |
 
-The reset block bench (`benches/blocks/reset.sp`) drives the block from ideal outputs and gives these figures (`signoff sim signoff/julvane.toml reset reset_lockout --corner tt,ss_cold,ff_hot --samples 0` on commit FILTERCOMMIT, block schematics, gmin 1e-18).
+The reset block bench (`benches/blocks/reset.sp`) drives the block from ideal outputs and gives these figures (the same run of `.ci/run` as the results above, block schematics, gmin 1e-18).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| power-on hold after the ramp (t_release_ms) | 1.80 ms | 2.26 ms | 1.22 ms |
-| rst during the hold (rst_hold_v) | 0.98 V | 0.90 V | 1.01 V |
-| rst droop between top-ups (rst_droop_v) | 2.3 mV | 0.03 mV | 109 mV |
-| hold of a later fire (hold_ms) | 1.24 ms | 0.90 ms | 1.09 ms |
-| window above and below vmid | 22.4, 22.4 mV | 23.2, 22.7 mV | 21.3, 21.4 mV |
+| power-on hold after the ramp (t_release_ms) | 1.80 ms | 2.27 ms | 1.21 ms |
+| rst during the hold (rst_hold_v) | 1.02 V | 0.93 V | 1.01 V |
+| rst droop between top-ups (rst_droop_v) | 2.3 mV | 0.03 mV | 110 mV |
+| hold of a later fire (hold_ms) | 1.11 ms | 0.88 ms | 1.18 ms |
+| window above and below vmid | 22.4, 22.4 mV | 23.3, 22.7 mV | 21.3, 21.4 mV |
 | common-mode filter (cm_filter_ms) | 21.4 ms | 21.2 ms | 20.8 ms |
 | arm time after a release (arm_ms) | 9.4 ms | 14.8 ms | 4.7 ms |
 | restore threshold, differential | 161 mV | 156 mV | 165 mV |
-| restore filter | 1.88 ms | 1.94 ms | 2.04 ms |
+| restore filter | 1.88 ms | 1.95 ms | 2.04 ms |
 | rail distance, high and low | 141, 144 mV | 132, 132 mV | 122, 165 mV |
-| supply current of the block | 54.7 nA | 51.6 nA | 173 nA |
+| supply current of the block | 54.7 nA | 51.6 nA | 170 nA |
 
 The reset_mains bench puts 37.5 mV peak of 50 Hz on both outputs, 1.5 times the widest window allowed, for 200 ms from power-up, and the block never fires. The reset_lockout bench holds a 37.5 mV error for 75 ms: the block fires once, 20.8 to 21.4 ms after the error began, never again while it is held, and once more when the error comes back after 25 ms inside.
 
@@ -243,23 +233,31 @@ Every bench is a plain ngspice deck that drives the channel through the electrod
 | drift_end | the same from 0.65 V where the corner's supply is 0.60 V or less and from 0.55 V above it | the same |
 | swing | supply ramp, then an electrode step sized for 134 mV of differential output at 30 ms, 45 ms | vocm_error_mv at 45 ms |
 | mains_cm | supply ramp with 30 mV peak of 50 Hz on both electrodes and a 1 mVpp differential tone at 40 Hz, 105 ms | refire_count after the release, gain_shift_db |
+| reset | the reset block alone from ideal outputs: power-on, a held common-mode error, the 134 and 200 mV differential cases, both rails, and triangles through each threshold, 113 ms | t_release_ms, rst_hold_v, rst_droop_v, ring_after_release, hold_ms, the window, cm_filter_ms, arm_ms, the restore threshold and filter, the rail distances |
+| reset_mains | the reset block with 37.5 mV peak of 50 Hz on both outputs, 205 ms | refire_count after the release |
+| reset_lockout | the reset block with a 37.5 mV common-mode error from 25 to 100 ms and again from 125 ms, 160 ms | fires_held, fire_delay_ms, fires_cleared, fires_again |
 
 vcm_release_mv is the distance of the DDA's reference vcm from vdd/2 when rst first falls through vdd/2 after the ramp. The mains_cm bench fits the 40 Hz tone over the last 100 ms of its record, four periods of 40 Hz and five of 50 Hz, so the mains term and any offset drop out of the fit (`tools/post.tcl shift 40 4`). gain_shift_db is the distance of that gain from the .ac gain at 40 Hz, which the same deck takes first at the operating point that the ac bench finds (ideal supply and iref, default gmin). The deck voids its run when the record ends less than 100 ms after the release.
 
 The re-fire count is the number of rises of rst through half the supply after its first release (`tools/post.tcl refires`). The benches read the channel's own nets only (rst, vcm, the wells, the outputs, vmid and vdd), never a node inside the reset block.
 
-Run times of one run are below, as the wall clock of `time signoff sim signoff/julvane.toml BENCH --corner CORNER --samples 0 -j 1`, which includes the extraction of core, with other ngspice runs sharing the 8-core machine. The ss_cold and ff_hot runs are those of the figures above. The tt runs were made just before commit 5e49834 on the same decks, except for the name of one measure in mains_cm, and the swing run at tt on commit aa8970a, whose swing deck is the same.
+Run times of one run at each corner are below, from the same run of `.ci/run` (the wall clock of each run folder, with eight runs sharing the machine).
 
 | Bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| startup | 39 s | 26 s | 53 s |
-| startup_vdd | 36 s | 29 s | 55 s |
-| drift | 36 s | 29 s | 92 s |
-| drift_end | 49 s | 29 s | 283 s |
-| swing | 36 s | 27 s | 50 s |
-| mains_cm | 47 s | 42 s | 112 s |
+| startup | 21 s | 21 s | 23 s |
+| startup_vdd | 26 s | 18 s | 23 s |
+| drift | 26 s | 26 s | 39 s |
+| drift_end | 28 s | 30 s | 75 s |
+| swing | 15 s | 16 s | 25 s |
+| mains_cm | 32 s | 29 s | 56 s |
+| recovery | 31 s | 34 s | 57 s |
+| reset | 47 s | 52 s | 83 s |
+| reset_mains | 24 s | 20 s | 23 s |
+| reset_lockout | 22 s | 20 s | 31 s |
+| model | 80 s | 79 s | 113 s |
 
-At these times the 450 mismatch runs (30 samples at each of the three corners for startup, startup_vdd, drift, drift_end and swing) add up to about 26,000 s, about 54 minutes on 8 cores before any other row, and drift_end at ff_hot alone is 8,500 s of it. The ff_hot drift_end run holds the reset seven times, once at power-up and six times while the supply moves, and the pump's ring runs through every hold.
+The pump's ring runs only until rst reaches its target and for short top-ups, so a hold costs a few dozen edges, where a ring clocking through every hold took most of the startup and drift runs before. The 450 mismatch runs of startup, startup_vdd, drift, drift_end and swing are most of the CI time, and the drift benches' steps of at most 20 us, taken after one mismatch sample stopped on a step too small at 50 us, put the whole run a minute over its 30-minute aim (23 min 42 s on commit 730cdf7 with 50 us steps).
 
 ## Limits of the simulation
 
