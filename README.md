@@ -229,7 +229,7 @@ Every bench is a plain ngspice deck that drives the channel through the electrod
 |---|---|---|
 | startup | supply ramp, electrodes at 0 V, 10 ms with steps of at most 2 us | vocm_error_mv at 10 ms, refire_count, t_release_ms, vcm_release_mv, gate_settle_mv, vpw_v, vnw_v |
 | startup_vdd | the same with the electrodes at vdd | the same |
-| drift | supply ramp to 0.60 V, moved to the corner's supply from 10 to 110 ms, 150 ms | vocm_error_mv at 130 ms, refire_count after 130 ms, t_release_ms, vpw_v, vnw_v |
+| drift | supply ramp to 0.60 V, moved to the corner's supply from 10 to 110 ms, 150 ms with steps of at most 20 us | vocm_error_mv at 130 ms, refire_count after 130 ms, t_release_ms, vpw_v, vnw_v |
 | drift_end | the same from 0.65 V where the corner's supply is 0.60 V or less and from 0.55 V above it | the same |
 | swing | supply ramp, then an electrode step sized for 134 mV of differential output at 30 ms, 45 ms | vocm_error_mv at 45 ms |
 | mains_cm | supply ramp with 30 mV peak of 50 Hz on both electrodes and a 1 mVpp differential tone at 40 Hz, 105 ms | refire_count after the release, gain_shift_db |
