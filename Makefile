@@ -23,6 +23,7 @@ PLATES_CAPACITOR := ^C[^ ]* (vnw xdda_zero|xdda_zero vnw) [^ ]+$$
 
 MODEL_DIR := build/model
 MODEL_PARAMS := tests/cases/model_tt.params
+QUIET := -e 's/^vn_white_v = .*/vn_white_v = 0/' -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/'
 
 .PHONY: all netlists layout layout-png sim test unit model-test wellcheck records signoff skew-table crossings plots mim-plates clean
 
@@ -80,14 +81,11 @@ model-test:
 	@mkdir -p $(MODEL_DIR)
 	iverilog -g2012 -o $(MODEL_DIR)/tb_channel.vvp model/julvane_channel.sv model/tb_channel.sv
 	iverilog -g2012 -o $(MODEL_DIR)/gain_probe.vvp model/julvane_channel.sv model/gain_probe.sv
-	sed -e 's/^r_gate_ohm = .*/r_gate_ohm = 1e9/' -e 's/^vn_white_v = .*/vn_white_v = 0/' \
-	  -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' -e 's/^vdd_v = .*/vdd_v = 0.65/' \
+	sed $(QUIET) -e 's/^r_gate_ohm = .*/r_gate_ohm = 1e9/' -e 's/^vdd_v = .*/vdd_v = 0.65/' \
 	  -e 's/^vocm_v = .*/vocm_v = 0.325/' $(MODEL_PARAMS) > $(MODEL_DIR)/edge.params
 	vvp -n $(MODEL_DIR)/tb_channel.vvp +params=$(MODEL_PARAMS) +edge_params=$(MODEL_DIR)/edge.params
-	sed -e 's/^vn_white_v = .*/vn_white_v = 0/' -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' \
-	  $(MODEL_PARAMS) > $(MODEL_DIR)/quiet.params
-	sed -e 's/^vn_white_v = .*/vn_white_v = 0/' -e 's/^vn_flicker_v = .*/vn_flicker_v = 0/' \
-	  tests/cases/model_fast.params > $(MODEL_DIR)/quiet_fast.params
+	sed $(QUIET) $(MODEL_PARAMS) > $(MODEL_DIR)/quiet.params
+	sed $(QUIET) tests/cases/model_fast.params > $(MODEL_DIR)/quiet_fast.params
 	vvp -n $(MODEL_DIR)/gain_probe.vvp +params=$(MODEL_DIR)/quiet.params > $(MODEL_DIR)/gain_probe.txt
 	@grep -Eqx 'model_gain_db = -?[0-9]+\.[0-9]+' $(MODEL_DIR)/gain_probe.txt && test $$(wc -l < $(MODEL_DIR)/gain_probe.txt) -eq 1 \
 	  || { echo "FAIL gain_probe: not one model_gain_db line"; cat $(MODEL_DIR)/gain_probe.txt; exit 1; }

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval wellcheck {}
 
 proc wellcheck::value {text} {
@@ -16,12 +18,7 @@ proc wellcheck::floating {name ends value} {
 
 # returns the node count, or an error naming every floating well
 proc wellcheck::check {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no readable netlist at $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [measure::lines $path "no readable netlist at"]
 
     # continuation lines joined to their card
     set cards {}
