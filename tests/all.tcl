@@ -182,6 +182,19 @@ test thd-known {1% second and 0.5% third harmonic give 1.118%} -body {
     expr {abs([measure::thd $times $values 40 0 4] - 1.118) < 0.005}
 } -result 1
 
+test thd-on-ramp {harmonics 2 to 5 of 0.1, 0.05, 0.03 and 0.02% on a 9 mV/s ramp read 0.1175%} -body {
+    # 25 mV at 40 Hz on -10.9 mV moving at 9 mV/s, the size of the channel's output baseline after a release
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 10000} {incr step} {
+        set time [expr {$step*10e-6}]
+        set phase [expr {2*[pi]*40*$time}]
+        lappend times $time
+        lappend values [expr {-0.0109 + 0.009*$time + 0.025*(sin($phase) + 0.001*sin(2*$phase + 0.3) + 0.0005*sin(3*$phase + 1) + 0.0003*sin(4*$phase + 2) + 0.0002*sin(5*$phase + 0.7))}]
+    }
+    expr {abs([measure::thd $times $values 40 0 4]/0.1175 - 1.0) < 0.1}
+} -result 1
+
 test post-gain {a 10x output reads 20 dB} -setup {
     set path [makeFile {} tone.txt]
     write_tone $path {{time} {expr {0.3 - 0.01*sin(2*acos(-1)*40*$time)}}}
