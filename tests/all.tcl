@@ -195,6 +195,38 @@ test thd-on-ramp {harmonics 2 to 5 of 0.1, 0.05, 0.03 and 0.02% on a 9 mV/s ramp
     expr {abs([measure::thd $times $values 40 0 4]/0.1175 - 1.0) < 0.1}
 } -result 1
 
+test harmonics-known {2 V, 20 mV and 5 mV at harmonics 1, 2 and 3 on an offset and a slope} -body {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 4000} {incr step} {
+        set time [expr {$step*25e-6}]
+        set phase [expr {2*[pi]*40*$time}]
+        lappend times $time
+        lappend values [expr {0.4 - 3.0*$time + 2.0*cos($phase + 0.2) + 0.02*sin(2*$phase) + 0.005*sin(3*$phase - 1)}]
+    }
+    lmap amplitude [measure::harmonics $times $values 40 0 4 3] {format %.5f $amplitude}
+} -result {2.00000 0.02000 0.00500}
+
+test thd-short-record {a window past the record fails} -body {
+    measure::thd {0 0.01 0.02} {0 1 0} 40 0 4
+} -returnCodes error -match glob -result {*record covers*}
+
+test thd-few-samples {a record too sparse for the fit fails} -body {
+    measure::thd {0 0.025 0.05 0.075 0.1} {0 1 0 -1 0} 40 0 4
+} -returnCodes error -match glob -result {*too few*}
+
+test solve-known {a 3 by 3 system with a zero first pivot} -body {
+    lmap value [measure::solve {0 2 1  1 1 1  2 1 -1} {7 6 1}] {format %.6f $value}
+} -result {1.000000 2.000000 3.000000}
+
+test solve-singular {a singular system fails} -body {
+    measure::solve {1 2  2 4} {1 2}
+} -returnCodes error -result {singular system}
+
+test solve-garbled {a matrix of the wrong size fails} -body {
+    measure::solve {1 2 3} {1 2}
+} -returnCodes error -result {matrix is not 2 by 2}
+
 test post-gain {a 10x output reads 20 dB} -setup {
     set path [makeFile {} tone.txt]
     write_tone $path {{time} {expr {0.3 - 0.01*sin(2*acos(-1)*40*$time)}}}

@@ -177,14 +177,126 @@ proc measure::tone {times values frequency start periods} {
     expr {2.0*hypot($re, $im)/$span}
 }
 
+# amplitudes of harmonics 1 to highest over whole periods, by a least-squares fit of a constant,
+# a slope and the harmonics together, each sample weighted by its share of the window (trapezoid rule),
+# so that a baseline still moving in the window does not leak into the harmonics
+proc measure::harmonics {times values frequency start periods {highest 5}} {
+    set window [expr {double($periods)/$frequency}]
+    set stop [expr {$start + $window}]
+    set omega [expr {2*acos(-1)*$frequency}]
+    set size [expr {2 + 2*$highest}]
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time < $start - 1e-12 || $time > $stop + 1e-12} continue
+        lappend kept_times $time
+        lappend kept_values $value
+    }
+    set count [llength $kept_times]
+    set span [expr {$count > 1 ? [lindex $kept_times end] - [lindex $kept_times 0] : 0.0}]
+    if {$span < 0.999*$window} {
+        error [format "record covers %.4g s of the %.4g s window" $span $window]
+    }
+    if {$count < 2*$size} {
+        error "$count samples are too few for $size terms"
+    }
+    # normal equations: matrix as a flat list, row by row, and the right-hand side
+    set matrix [lrepeat [expr {$size*$size}] 0.0]
+    set right [lrepeat $size 0.0]
+    for {set index 0} {$index < $count} {incr index} {
+        set time [lindex $kept_times $index]
+        set before [expr {$index > 0 ? $time - [lindex $kept_times $index-1] : 0.0}]
+        set after [expr {$index < $count - 1 ? [lindex $kept_times $index+1] - $time : 0.0}]
+        set weight [expr {0.5*($before + $after)}]
+        set basis [list 1.0 [expr {2.0*($time - $start)/$window - 1.0}]]
+        for {set harmonic 1} {$harmonic <= $highest} {incr harmonic} {
+            set phase [expr {$harmonic*$omega*($time - $start)}]
+            lappend basis [expr {cos($phase)}] [expr {sin($phase)}]
+        }
+        set value [lindex $kept_values $index]
+        for {set row 0} {$row < $size} {incr row} {
+            set scaled [expr {$weight*[lindex $basis $row]}]
+            lset right $row [expr {[lindex $right $row] + $scaled*$value}]
+            for {set column $row} {$column < $size} {incr column} {
+                set at [expr {$row*$size + $column}]
+                lset matrix $at [expr {[lindex $matrix $at] + $scaled*[lindex $basis $column]}]
+            }
+        }
+    }
+    for {set row 1} {$row < $size} {incr row} {
+        for {set column 0} {$column < $row} {incr column} {
+            lset matrix [expr {$row*$size + $column}] [lindex $matrix [expr {$column*$size + $row}]]
+        }
+    }
+    set terms [solve $matrix $right]
+    set amplitudes {}
+    for {set harmonic 1} {$harmonic <= $highest} {incr harmonic} {
+        lappend amplitudes [expr {hypot([lindex $terms [expr {2*$harmonic}]], [lindex $terms [expr {2*$harmonic + 1}]])}]
+    }
+    return $amplitudes
+}
+
+# solution of a square system (flat row-major matrix, right-hand side) by elimination with partial pivoting
+proc measure::solve {matrix right} {
+    set size [llength $right]
+    if {[llength $matrix] != $size*$size} {
+        error "matrix is not $size by $size"
+    }
+    set largest 0.0
+    foreach entry $matrix {
+        set largest [expr {max($largest, abs($entry))}]
+    }
+    for {set pivot 0} {$pivot < $size} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix [expr {$row*$size + $pivot}]]) > abs([lindex $matrix [expr {$best*$size + $pivot}]])} {
+                set best $row
+            }
+        }
+        if {abs([lindex $matrix [expr {$best*$size + $pivot}]]) <= 1e-12*$largest} {
+            error "singular system"
+        }
+        if {$best != $pivot} {
+            for {set column 0} {$column < $size} {incr column} {
+                set here [lindex $matrix [expr {$pivot*$size + $column}]]
+                lset matrix [expr {$pivot*$size + $column}] [lindex $matrix [expr {$best*$size + $column}]]
+                lset matrix [expr {$best*$size + $column}] $here
+            }
+            set here [lindex $right $pivot]
+            lset right $pivot [lindex $right $best]
+            lset right $best $here
+        }
+        set diagonal [lindex $matrix [expr {$pivot*$size + $pivot}]]
+        for {set row [expr {$pivot + 1}]} {$row < $size} {incr row} {
+            set factor [expr {double([lindex $matrix [expr {$row*$size + $pivot}]])/$diagonal}]
+            if {$factor == 0.0} continue
+            for {set column $pivot} {$column < $size} {incr column} {
+                set at [expr {$row*$size + $column}]
+                lset matrix $at [expr {[lindex $matrix $at] - $factor*[lindex $matrix [expr {$pivot*$size + $column}]]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor*[lindex $right $pivot]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+            set sum [expr {$sum - [lindex $matrix [expr {$row*$size + $column}]]*[lindex $solution $column]}]
+        }
+        lset solution $row [expr {double($sum)/[lindex $matrix [expr {$row*$size + $row}]]}]
+    }
+    return $solution
+}
+
+# total harmonic distortion in percent of the fundamental, harmonics 2 to highest, from measure::harmonics
 proc measure::thd {times values frequency start periods {highest 5}} {
-    set fundamental [tone $times $values $frequency $start $periods]
+    set amplitudes [harmonics $times $values $frequency $start $periods $highest]
+    set fundamental [lindex $amplitudes 0]
     if {$fundamental <= 0} {
         error "no fundamental"
     }
     set sum 0.0
-    for {set harmonic 2} {$harmonic <= $highest} {incr harmonic} {
-        set amplitude [tone $times $values [expr {$harmonic*$frequency}] $start [expr {$harmonic*$periods}]]
+    foreach amplitude [lrange $amplitudes 1 end] {
         set sum [expr {$sum + $amplitude*$amplitude}]
     }
     expr {100.0*sqrt($sum)/$fundamental}

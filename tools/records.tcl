@@ -74,10 +74,11 @@ proc records::distortion {folder params} {
         set outputs [measure::column $table vout]
         set start [lindex $times 0]
         set input [measure::tone $times [measure::column $table vin] 40 $start 4]
-        set fundamental [measure::tone $times $outputs 40 $start 4]
+        set harmonics [measure::harmonics $times $outputs 40 $start 4]
+        set fundamental [lindex $harmonics 0]
         set row [list $amplitude [expr {20.0*log10($fundamental/$input)}]]
-        for {set harmonic 2} {$harmonic <= 5} {incr harmonic} {
-            lappend row [expr {100.0*[measure::tone $times $outputs [expr {40*$harmonic}] $start [expr {4*$harmonic}]]/$fundamental}]
+        foreach harmonic [lrange $harmonics 1 end] {
+            lappend row [expr {100.0*$harmonic/$fundamental}]
         }
         lappend row [measure::thd $times $outputs 40 $start 4]
         lappend rows $row
