@@ -192,11 +192,11 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - A
    * - THD, 5 mVpp at 40 Hz, tt only
      - 
-     - 0.213
+     - 0.0027
      - 
      - %
      - extracted
-     - A
+     - G
    * - Differential phase margin
      - 98.1
      - 98.2
@@ -374,8 +374,11 @@ Runs
      - ``make crossings`` on the circuits of commit 328560c, those of run A
      - every block from its schematic
    * - F
-     - ``make records`` with the tt parameters of run B
+     - ``make records`` with the parameters of run G's model bench
      - model
+   * - G
+     - ``signoff sim signoff/julvane.toml thd --corner tt`` and ``signoff sim signoff/julvane.toml model --corner tt`` on commit 6642777
+     - the same as A
 
 Curves
 ------
@@ -472,4 +475,4 @@ Model
 
 On the netlists before the OTA's dummies were tied to their wells, with the inverters' channel length typed as 0.6 um in place of 2.6 um (the planted fault ``tests/faults/ota_length.patch``, run B), a0 falls to 28.8 to 29.5 dB, the extracted channel's gain to 17.50, 17.75 and 17.63 dB at tt, ss_cold and ff_hot, and the model's gain moves with it by 2.07, 1.85 and 1.97 dB from its run B values to 17.50, 17.74 and 17.63 dB, still within 0.006 dB of the channel.
 
-The long records of ``doc/records.rst`` run on the model with the tt parameters of run B (run F). The model's distortion comes from its tanh transfer curve alone and reads 0.0015% at 5 mVpp, far below the 0.228% of the transistors, so the model is not a source of THD figures. Its input-referred noise over 1 to 200 Hz is 1.75 uVrms from a 10 s record and 1.65 uVrms from its densities, against 1.64 uVrms from .noise (run A). After a 300 mV electrode step it fires 2.01 ms later and releases 1.95 ms after that, where the transistors return to the linear range after 2.02 ms (run A).
+The long records of ``doc/records.rst`` run on the model with the tt parameters of run G (run F). The model's distortion comes from its tanh transfer curve alone and reads 0.0015% at 5 mVpp, against 0.0027% from the transistors (run G), so the model is not a source of THD figures. Its input-referred noise over 1 to 200 Hz is 1.75 uVrms from a 10 s record and 1.65 uVrms from its densities, against 1.64 uVrms from .noise (run A). After a 300 mV electrode step it fires 1.89 ms later and releases 1.11 ms after that, where the transistors return to the linear range after 2.02 ms (run A).

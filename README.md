@@ -38,7 +38,7 @@ Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V
 | Supply power, iref included | at most 5 uW | 1.47 uW | power | tt |
 | Supply power (stretch) | 1 uW at tt, 10 uW at ff_hot | 1.47 uW and 13.1 uW, not met | power | tt, ff_hot |
 | Transient gain from power-up | 18 to 21 dB | 19.60 to 19.63 dB | function | all three |
-| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.213% | thd | tt |
+| THD, 5 mVpp at 40 Hz (stretch) | at most 0.5% | 0.0027%, from `signoff sim signoff/julvane.toml thd --corner tt` on commit 6642777 | thd | tt |
 | Model gain against the transistors | at most 0.5 dB | 0.0026 dB | model | ff_hot |
 | Common mode at the operating point | at most 30 mV | 1.12 mV | ac | ff_hot |
 | Well-junction share of the OTA current | at most 5% | 0.114% | ac | ff_hot |
