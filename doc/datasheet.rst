@@ -3,7 +3,7 @@ Julvane ECG front-end channel
 
 Julvane is one differential ECG channel for a wearable patch that runs straight from a single solar cell. It amplifies the electrode voltage by 19.6 dB from below 1 Hz to beyond 9 kHz, at 0.55 to 0.65 V and 0 to 70 C, on SKY130, and draws 2.4 uA at 0.60 V and 27 C with its 100 nA reference counted.
 
-Each half is an inverter of LVT devices with a 22 pF MIM input capacitor and a 2 pF MIM feedback capacitor, so the midband gain is Cin/Cf reduced by the inverter's finite gain. Pseudo-resistors across Cf set the inverter at its trip point. A DDA compares the mean of the two outputs with mid-supply and moves both trip points through the wells, the NMOS p-well (over deep n-well) and the PMOS n-well driven in phase. A power-on timer holds a switch from each gate to its output for 1 to 3 ms after the supply ramp. It fires again after about 2 ms of overload, and after about 21 ms of a lost common mode, longer than a mains period, once the common mode has stayed inside its window for 5 to 15 ms since the last release.
+Each half is an inverter of LVT devices with a 22 pF MIM input capacitor and a 2 pF MIM feedback capacitor, so the midband gain is Cin/Cf reduced by the inverter's finite gain. Pseudo-resistors across Cf set the inverter at its trip point. A DDA compares the mean of the two outputs with mid-supply and moves both trip points through the wells, the NMOS p-well (over deep n-well) and the PMOS n-well driven in phase. A power-on timer holds a switch from each gate to its output for 1.2 to 2.3 ms after a 100 us supply ramp; it does not wait for the supply to settle, so a slower ramp starts as described under Operating conditions. It fires again after about 2 ms of overload, and after about 21 ms of a lost common mode, longer than a mains period, once the common mode has stayed inside its window for 5 to 15 ms since the last release.
 
 .. code-block:: text
 
@@ -78,10 +78,18 @@ Operating conditions
      -
      - 2 pF
      -
-   * - Supply ramp at power-up
+   * - Supply ramp at power-up; slower ramps start as described below
      -
      - 100 us
      -
+   * - 50 Hz common mode on both electrodes
+     -
+     -
+     - 30 mV peak
+
+The power-on hold is counted by a timer that does not wait for the supply to settle. After a 100 us ramp it lasts 1.21 to 2.27 ms (run A). On a 10 ms ramp the reset block alone releases rst at 7.75 ms at tt (run G). The whole channel on a 10 ms ramp releases rst at 8.42 ms, with the supply at 0.51 V, at tt and settles with no further fire; at ff_hot it releases rst at 5.52 ms, with the supply at 0.36 V, then rst fires three more times, and the last release comes at 13.17 ms, 3.2 ms after the ramp has ended (run H). Slower ramps were not run.
+
+Up to 30 mV peak of 50 Hz on both electrodes the reset never fires (mains_cm bench, run A). A larger common mode can fire it: with 100 mV peak at tt rst fires 10 times in 105 ms and the 40 Hz gain falls to 14.6 dB (run H). Amplitudes between 30 and 100 mV peak were not run.
 
 Electrical characteristics
 --------------------------
@@ -274,7 +282,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - mV
      - extracted
      - A
-   * - Reset hold after the supply ramp, reset block alone, gmin 1e-18
+   * - Reset hold after a 100 us supply ramp, reset block alone, gmin 1e-18
      - 1.21
      - 1.80
      - 2.27
@@ -328,14 +336,14 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - 2.07
      - 18.0
      - uA
-     - extracted
+     - schematic
      - A
    * - Well-junction current as a share of the inverter current
      - 0.006
      - 0.006
      - 0.114
      - %
-     - extracted
+     - schematic
      - A
    * - Voltage left for the iref source
      - 185
@@ -345,7 +353,7 @@ Every figure is taken at the three corners tt (tt, 0.60 V, 27 C), ss_cold (ss, 0
      - extracted
      - A
 
-The supply current is the average power of the power bench over 10 ms once settled, divided by vdd. The power bench runs at tt and ff_hot in run A, and at ss_cold in run C.
+The inverter current and the well-junction share come from a copy of the OTA from its schematic in the ac bench, its gates tied to its outputs by the reset switches and its wells at the extracted channel's well voltages, since the extracted core counts the well junctions again. The supply current is the average power of the power bench over 10 ms once settled, divided by vdd. The power bench runs at tt and ff_hot in run A, and at ss_cold in run C.
 
 The high-pass corner that an ordinary .ac run shows (0.12 to 0.31 Hz in run A) is the simulator's, because ngspice puts its default gmin of 1e-12 S across every junction, which outweighs the gate path's own conductance at tt and ss_cold. The corner above is taken from the gate-to-output resistance at gmin 1e-18. The kit's junction diodes carry no noise, so .noise leaves out the gate path's own noise. Taken as 4kT/R of the gate path, it adds about 1.97 uVrms over 1 to 200 Hz at ff_hot, where the path is lowest (gatepath bench, run A). The figure scales with the square root of the conductance, so at tt, with the 4.83e13 ohm of run A's model bench, it is about a tenth of that.
 
@@ -378,6 +386,9 @@ Runs
      - model
    * - G
      - ``signoff sim signoff/julvane.toml thd --corner tt`` and ``signoff sim signoff/julvane.toml model --corner tt`` on commit 6642777
+     - the same as A
+   * - H
+     - ``signoff sim`` on commit c07ff10 of two copies of benches, not kept in the project: ``benches/startup.sp`` with its supply and iref ramps at 10 ms and its record at 40 ms, at tt and ff_hot, and ``benches/mains_cm.sp`` with 100 mV peak of 50 Hz, at tt
      - the same as A
 
 Curves
@@ -414,7 +425,7 @@ Fast restore after a 300 mV differential electrode step (run D). The outputs go 
 Well reach
 ----------
 
-The inverters have no tail, so the output common mode is wherever their trip point is, and the wells are the only control. The well voltages at which the trip point sits at vdd/2 are below (ac bench, run A). At ss_cold and tt vpw sits at three quarters of vnw, the ratio of the DDA's well divider, and at ff_hot it sits lower, with the junctions of both wells passing 0.06% of the inverter current.
+The inverters have no tail, so the output common mode is wherever their trip point is, and the wells are the only control. The well voltages at which the trip point sits at vdd/2 are below (ac bench, run A). At ss_cold and tt vpw sits at three quarters of vnw, the ratio of the DDA's well divider, and at ff_hot it sits lower, with the junctions of both wells passing 0.114% of the inverter current (schematic copy of the OTA, as in the table above).
 
 .. list-table::
    :header-rows: 1
