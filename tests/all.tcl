@@ -61,6 +61,18 @@ proc write_tone {path signal} {
     close $channel
 }
 
+# times and values of a signal, a lambda of time as write_tone takes, sampled at step from 0 to last*step
+proc sampled {last step signal} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set time [expr {$index*$step}]
+        lappend times $time
+        lappend values [apply $signal $time]
+    }
+    list $times $values
+}
+
 proc run_post {args} {
     global post
     exec tclsh $post {*}$args 2>@1
@@ -156,13 +168,7 @@ test middlebrook-loaded {finite source and load impedance give back T} -body {
 # tone, gain and distortion
 
 test tone-amplitude {1.5 V at 40 Hz beside an offset and a 120 Hz tone} -body {
-    set times {}
-    set values {}
-    for {set step 0} {$step <= 4000} {incr step} {
-        set time [expr {$step*12.5e-6}]
-        lappend times $time
-        lappend values [expr {0.3 + 1.5*sin(2*[pi]*40*$time + 0.4) + 0.2*sin(2*[pi]*120*$time)}]
-    }
+    lassign [sampled 4000 12.5e-6 {{time} {expr {0.3 + 1.5*sin(2*[pi]*40*$time + 0.4) + 0.2*sin(2*[pi]*120*$time)}}}] times values
     expr {abs([measure::tone $times $values 40 0 2] - 1.5) < 0.002}
 } -result 1
 
@@ -171,39 +177,27 @@ test tone-short-record {a window past the record fails} -body {
 } -returnCodes error -match glob -result {*record covers*}
 
 test thd-known {1% second and 0.5% third harmonic give 1.118%} -body {
-    set times {}
-    set values {}
-    for {set step 0} {$step <= 8000} {incr step} {
-        set time [expr {$step*12.5e-6}]
+    lassign [sampled 8000 12.5e-6 {{time} {
         set phase [expr {2*[pi]*40*$time}]
-        lappend times $time
-        lappend values [expr {sin($phase) + 0.01*sin(2*$phase) + 0.005*sin(3*$phase + 1)}]
-    }
+        expr {sin($phase) + 0.01*sin(2*$phase) + 0.005*sin(3*$phase + 1)}
+    }}] times values
     expr {abs([measure::thd $times $values 40 0 4] - 1.118) < 0.005}
 } -result 1
 
 test thd-on-ramp {harmonics 2 to 5 of 0.1, 0.05, 0.03 and 0.02% on a 9 mV/s ramp read 0.1175%} -body {
     # 25 mV at 40 Hz on -10.9 mV moving at 9 mV/s, the size of the channel's output baseline after a release
-    set times {}
-    set values {}
-    for {set step 0} {$step <= 10000} {incr step} {
-        set time [expr {$step*10e-6}]
+    lassign [sampled 10000 10e-6 {{time} {
         set phase [expr {2*[pi]*40*$time}]
-        lappend times $time
-        lappend values [expr {-0.0109 + 0.009*$time + 0.025*(sin($phase) + 0.001*sin(2*$phase + 0.3) + 0.0005*sin(3*$phase + 1) + 0.0003*sin(4*$phase + 2) + 0.0002*sin(5*$phase + 0.7))}]
-    }
+        expr {-0.0109 + 0.009*$time + 0.025*(sin($phase) + 0.001*sin(2*$phase + 0.3) + 0.0005*sin(3*$phase + 1) + 0.0003*sin(4*$phase + 2) + 0.0002*sin(5*$phase + 0.7))}
+    }}] times values
     expr {abs([measure::thd $times $values 40 0 4]/0.1175 - 1.0) < 0.1}
 } -result 1
 
 test harmonics-known {2 V, 20 mV and 5 mV at harmonics 1, 2 and 3 on an offset and a slope} -body {
-    set times {}
-    set values {}
-    for {set step 0} {$step <= 4000} {incr step} {
-        set time [expr {$step*25e-6}]
+    lassign [sampled 4000 25e-6 {{time} {
         set phase [expr {2*[pi]*40*$time}]
-        lappend times $time
-        lappend values [expr {0.4 - 3.0*$time + 2.0*cos($phase + 0.2) + 0.02*sin(2*$phase) + 0.005*sin(3*$phase - 1)}]
-    }
+        expr {0.4 - 3.0*$time + 2.0*cos($phase + 0.2) + 0.02*sin(2*$phase) + 0.005*sin(3*$phase - 1)}
+    }}] times values
     lmap amplitude [measure::harmonics $times $values 40 0 4 3] {format %.5f $amplitude}
 } -result {2.00000 0.02000 0.00500}
 
@@ -214,6 +208,14 @@ test thd-short-record {a window past the record fails} -body {
 test thd-few-samples {a record too sparse for the fit fails} -body {
     measure::thd {0 0.025 0.05 0.075 0.1} {0 1 0 -1 0} 40 0 4
 } -returnCodes error -match glob -result {*too few*}
+
+test distortion-known {1% and 0.5% beside a 2 V fundamental give 1.118%} -body {
+    expr {abs([measure::distortion {2.0 0.02 0.01}] - 1.118) < 0.001}
+} -result 1
+
+test distortion-empty {no amplitudes fail} -body {
+    measure::distortion {}
+} -returnCodes error -result {no fundamental}
 
 test solve-known {a 3 by 3 system with a zero first pivot} -body {
     lmap value [measure::solve {0 2 1  1 1 1  2 1 -1} {7 6 1}] {format %.6f $value}

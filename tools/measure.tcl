@@ -290,7 +290,11 @@ proc measure::solve {matrix right} {
 
 # total harmonic distortion in percent of the fundamental, harmonics 2 to highest, from measure::harmonics
 proc measure::thd {times values frequency start periods {highest 5}} {
-    set amplitudes [harmonics $times $values $frequency $start $periods $highest]
+    distortion [harmonics $times $values $frequency $start $periods $highest]
+}
+
+# distortion in percent of a list of amplitudes, the fundamental first and the harmonics after it
+proc measure::distortion {amplitudes} {
     set fundamental [lindex $amplitudes 0]
     if {$fundamental <= 0} {
         error "no fundamental"

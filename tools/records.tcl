@@ -80,7 +80,7 @@ proc records::distortion {folder params} {
         foreach harmonic [lrange $harmonics 1 end] {
             lappend row [expr {100.0*$harmonic/$fundamental}]
         }
-        lappend row [measure::thd $times $outputs 40 $start 4]
+        lappend row [measure::distortion $harmonics]
         lappend rows $row
     }
     return $rows
