@@ -3,7 +3,7 @@ Julvane ECG front-end channel
 
 Julvane is one differential ECG channel for a wearable patch that runs straight from a single solar cell. It amplifies the electrode voltage by 19.6 dB from below 1 Hz to beyond 9 kHz, at 0.55 to 0.65 V and 0 to 70 C, on SKY130, and draws 2.4 uA at 0.60 V and 27 C with its 100 nA reference counted.
 
-Each half is an inverter of LVT devices with a 22 pF MIM input capacitor and a 2 pF MIM feedback capacitor, so the midband gain is Cin/Cf reduced by the inverter's finite gain. Pseudo-resistors across Cf set the inverter at its trip point. A DDA compares the mean of the two outputs with mid-supply and moves both trip points through the wells, the NMOS p-well (over deep n-well) and the PMOS n-well driven in phase. A power-on timer holds a switch from each gate to its output for 1.2 to 2.3 ms after a 100 us supply ramp; it does not wait for the supply to settle, so a slower ramp starts as described under Operating conditions. It fires again after about 2 ms of overload, and after about 21 ms of a lost common mode, longer than a mains period, once the common mode has stayed inside its window for 5 to 15 ms since the last release.
+Each half is an inverter of LVT devices with a 22 pF MIM input capacitor and a 2 pF MIM feedback capacitor, so the midband gain is Cin/Cf reduced by the inverter's finite gain. Pseudo-resistors across Cf set the inverter at its trip point. A DDA compares the mean of the two outputs with mid-supply and moves both trip points through the wells, the NMOS p-well (over deep n-well) and the PMOS n-well driven in phase. A power-on timer holds a switch from each gate to its output for about 1 to 3 ms after a 100 us supply ramp; it does not wait for the supply to settle, so a slower ramp starts as described under Operating conditions. It fires again after about 2 ms of overload, and after about 21 ms of a lost common mode, longer than a mains period, once the common mode has stayed inside its window for 5 to 15 ms since the last release.
 
 .. code-block:: text
 
@@ -87,7 +87,7 @@ Operating conditions
      -
      - 30 mV peak
 
-The power-on hold is counted by a timer that does not wait for the supply to settle. After a 100 us ramp it lasts 1.21 to 2.27 ms (run A). On a 10 ms ramp the reset block alone releases rst at 7.75 ms at tt (run G). The whole channel on a 10 ms ramp releases rst at 8.42 ms, with the supply at 0.51 V, at tt and settles with no further fire; at ff_hot it releases rst at 5.52 ms, with the supply at 0.36 V, then rst fires three more times, and the last release comes at 13.17 ms, 3.2 ms after the ramp has ended (run H). Slower ramps were not run.
+The power-on hold is counted by a timer that does not wait for the supply to settle. After a 100 us ramp the channel's hold lasts about 1 to 3 ms, a rounded range: the startup bench prints it as t_release_ms at every corner, and the figures it printed in run A were not kept. The reset block alone, without the channel around it, holds 1.21 to 2.27 ms (run A). On a 10 ms ramp the reset block alone releases rst at 7.75 ms at tt (run G). The whole channel on a 10 ms ramp releases rst at 8.42 ms, with the supply at 0.51 V, at tt and settles with no further fire; at ff_hot it releases rst at 5.52 ms, with the supply at 0.36 V, then rst fires three more times, and the last release comes at 13.17 ms, 3.2 ms after the ramp has ended (run H). Slower ramps were not run.
 
 Up to 30 mV peak of 50 Hz on both electrodes the reset never fires (mains_cm bench, run A). A larger common mode can fire it: with 100 mV peak at tt rst fires 10 times in 105 ms and the 40 Hz gain falls to 14.6 dB (run H). Amplitudes between 30 and 100 mV peak were not run.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named. Findings 1 to 11 come from the first review and finding 12 from a second reading of the plan, whose case was then simulated on the channel. Findings 13 to 23 come from a review of the built channel, which ran its own decks on the schematic netlists through the crossings and 30 mismatch samples, and findings 24 to 26 from a review of the amended plan. Findings 27, 28 and 32 come from a review of the drawn channel, whose other findings are not yet in this table. Findings 34 and 35 come from a reading of the thd bench's record and of the documents.
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. Each finding below came with a failing case worked by hand from the kit's model cards. The plan was changed for each, and no limit was eased. The last column names the test or run in this project that covers the case. Rows and benches are those of ``signoff/julvane.toml`` unless a file is named. Findings 1 to 11 come from the first review and finding 12 from a second reading of the plan, whose case was then simulated on the channel. Findings 13 to 23 come from a review of the built channel, which ran its own decks on the schematic netlists through the crossings and 30 mismatch samples, and findings 24 to 26 from a review of the amended plan. Findings 27, 28 and 32 come from a review of the drawn channel, whose other findings are not yet in this table. Findings 34 and 35 come from a reading of the thd bench's record and of the documents, and finding 36 from a reading of the startup bench.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - low
      - Statements narrowed to what runs show.
      - runs G and H of doc/datasheet.rst
+   * - 36
+     - The documents gave the power-on hold of the reset block alone, 1.21 to 2.27 ms, as the whole channel's hold.
+     - low
+     - The channel's hold stated as about 1 to 3 ms, the block's figures named as the block's.
+     - t_release_ms of the startup bench at every corner

@@ -1,6 +1,6 @@
 # Julvane
 
-Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 20 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output for 1.2 to 2.3 ms after a 100 us supply ramp, so the channel starts with the electrodes at any DC level. The timer does not wait for the supply to settle: on a 10 ms ramp rst is released at 8.4 ms, with the supply at 0.51 V, at tt, and at ff_hot it is released at 5.5 ms and fires three more times, the last release 3.2 ms after the ramp has ended (run H of the datasheet). The same timer fires again when the differential output stays beyond about 150 mV or an output within about 140 mV of a rail for about 2 ms, which restores the channel after an overload, and when the output common mode stays more than 20 to 25 mV from vmid for about 21 ms, longer than a mains period, which recentres the gates after the supply has moved. The common-mode trigger is armed only once the common mode has stayed inside for 4.7 to 14.8 ms after a release, so a 50 Hz common mode of up to 30 mV peak on both electrodes never fires it, and a hold, which always recentres the common mode, never arms it. A larger one can fire the reset: with 100 mV peak at tt rst fires 10 times in 105 ms and the 40 Hz gain falls to 14.6 dB (run H of the datasheet). During a hold rst is lifted to about 1.6 vdd by a charge pump whose ring runs only while rst is short of that level.
+Julvane is one ECG front-end channel for a wearable patch that runs straight from a single solar cell, on SKY130 at 0.55 to 0.65 V and 0 to 70 C. It is a capacitively coupled amplifier of about 20 dB whose OTA is a pair of LVT inverters with no tail and no cascode. The output common mode is held at mid-supply by a DDA that forward-biases the inverters' wells, the NMOS p-well over deep n-well and the PMOS n-well driven in phase. A power-on timer closes a switch from each inverter gate to its output for about 1 to 3 ms after a 100 us supply ramp, so the channel starts with the electrodes at any DC level. The timer does not wait for the supply to settle: on a 10 ms ramp rst is released at 8.4 ms, with the supply at 0.51 V, at tt, and at ff_hot it is released at 5.5 ms and fires three more times, the last release 3.2 ms after the ramp has ended (run H of the datasheet). The same timer fires again when the differential output stays beyond about 150 mV or an output within about 140 mV of a rail for about 2 ms, which restores the channel after an overload, and when the output common mode stays more than 20 to 25 mV from vmid for about 21 ms, longer than a mains period, which recentres the gates after the supply has moved. The common-mode trigger is armed only once the common mode has stayed inside for 4.7 to 14.8 ms after a release, so a 50 Hz common mode of up to 30 mV peak on both electrodes never fires it, and a hold, which always recentres the common mode, never arms it. A larger one can fire the reset: with 100 mV peak at tt rst fires 10 times in 105 ms and the 40 Hz gain falls to 14.6 dB (run H of the datasheet). During a hold rst is lifted to about 1.6 vdd by a charge pump whose ring runs only while rst is short of that level.
 
 ```
         electrode                        channel
