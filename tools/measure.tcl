@@ -151,16 +151,33 @@ proc measure::phase_margin {frequencies gains} {
     list $margin $unity
 }
 
+# samples from start over window seconds, as a list of times and a list of values;
+# fails unless the samples kept span the whole window
+proc measure::window {times values start window} {
+    set stop [expr {$start + $window}]
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time < $start - 1e-12 || $time > $stop + 1e-12} continue
+        lappend kept_times $time
+        lappend kept_values $value
+    }
+    set span [expr {[llength $kept_times] > 1 ? [lindex $kept_times end] - [lindex $kept_times 0] : 0.0}]
+    if {$span < 0.999*$window} {
+        error [format "record covers %.4g s of the %.4g s window" $span $window]
+    }
+    list $kept_times $kept_values
+}
+
 # tone amplitude by correlation over whole periods, trapezoid rule on the record as sampled
 proc measure::tone {times values frequency start periods} {
-    set stop [expr {$start + double($periods)/$frequency}]
+    lassign [window $times $values $start [expr {double($periods)/$frequency}]] times values
     set omega [expr {2*acos(-1)*$frequency}]
     set re 0.0
     set im 0.0
     set span 0.0
     set last_time {}
     foreach time $times value $values {
-        if {$time < $start - 1e-12 || $time > $stop + 1e-12} continue
         if {$last_time ne ""} {
             set dt [expr {$time - $last_time}]
             set re [expr {$re + 0.5*$dt*($last_value*cos($omega*$last_time) + $value*cos($omega*$time))}]
@@ -170,10 +187,6 @@ proc measure::tone {times values frequency start periods} {
         set last_time $time
         set last_value $value
     }
-    set window [expr {$stop - $start}]
-    if {$span < 0.999*$window} {
-        error [format "record covers %.4g s of the %.4g s window" $span $window]
-    }
     expr {2.0*hypot($re, $im)/$span}
 }
 
@@ -182,21 +195,10 @@ proc measure::tone {times values frequency start periods} {
 # so that a baseline still moving in the window does not leak into the harmonics
 proc measure::harmonics {times values frequency start periods {highest 5}} {
     set window [expr {double($periods)/$frequency}]
-    set stop [expr {$start + $window}]
+    lassign [window $times $values $start $window] kept_times kept_values
     set omega [expr {2*acos(-1)*$frequency}]
     set size [expr {2 + 2*$highest}]
-    set kept_times {}
-    set kept_values {}
-    foreach time $times value $values {
-        if {$time < $start - 1e-12 || $time > $stop + 1e-12} continue
-        lappend kept_times $time
-        lappend kept_values $value
-    }
     set count [llength $kept_times]
-    set span [expr {$count > 1 ? [lindex $kept_times end] - [lindex $kept_times 0] : 0.0}]
-    if {$span < 0.999*$window} {
-        error [format "record covers %.4g s of the %.4g s window" $span $window]
-    }
     if {$count < 2*$size} {
         error "$count samples are too few for $size terms"
     }
