@@ -21,7 +21,7 @@ The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from the `signoff run signoff/julvane.toml` that `.ci/run` made on a clean clone of commit 619bf8a with an empty HOME, which took 31 min 1 s on this 8-core machine. A second run on a clean clone of commit c392308, which adds the drift_end re-fire row to the pending list and the documents, took 33 min 57 s, exited 0 and ended SIGNOFF PASS for core and SIGNOFF OPEN for the channel, with only that row open; both runs are over the 30-minute aim (ci_time in the pending list). Clean-clone runs of commits f3319dc and fdf8715, whose circuits and benches are those of c392308, took 46 min 35 s and 29 min 43 s with the same verdicts; in the first, the runs took 1.4 to 1.9 times as long as in the run of 619bf8a, so the time moves with the machine's load by half and the aim is not held with margin. Every row ran with core extracted from its drawing (capacitance only) and the other blocks from their xschem schematics. Mismatch rows are the worst of 30 fixed-seed samples at each corner (cmrr at tt). The transient benches run at gmin 1e-18 and the operating-point benches at ngspice's default of 1e-12 S, and every operating-point bench prints rst, which the rst rows hold low. The same run passes `signoff run signoff/core.toml` (DRC, LVS, the margin row on the drawn core, the missing deep n-well caught by LVS and the deleted deep n-well via caught by `make wellcheck`) and catches both planted faults of the channel, the DDA's swapped sense inputs (startup) and the inverters' channel length typed short (gain). The core configuration ends SIGNOFF PASS. The channel's run failed one row, the re-fires of drift_end over mismatch (sample 6 at ff_hot fired at 131.2 ms, 21 ms after its common mode left the window as the supply stopped); that row is now in `signoff/pending`, which also lists the two items whose reason starts with 'tool:', which own checks stand in for, the crossings, which run outside CI, the CI time, and the stretch rows of power, which gate nothing.
+Each figure is the worst over the corners tt (0.60 V, 27 C), ss_cold (ss, 0.55 V, 0 C) and ff_hot (ff, 0.65 V, 70 C), from the `signoff run signoff/julvane.toml` that `.ci/run` made on a clean clone of commit 619bf8a with an empty HOME, which took 31 min 1 s on this 8-core machine. A second run on a clean clone of commit c392308, which adds the drift_end re-fire row to the pending list and the documents, took 33 min 57 s, exited 0 and ended SIGNOFF PASS for core and SIGNOFF OPEN for the channel, with only that row open; both runs are over the 30-minute aim (ci_time in the pending list). Clean-clone runs of commits f3319dc, fdf8715, 926aef2 and d26b086, whose circuits and benches are those of c392308, took 46 min 35 s, 29 min 43 s, 32 min 56 s and 31 min 13 s with the same verdicts; in the first, the runs took 1.4 to 1.9 times as long as in the run of 619bf8a, so the time moves with the machine's load by half and the aim is not held with margin. Every row ran with core extracted from its drawing (capacitance only) and the other blocks from their xschem schematics. Mismatch rows are the worst of 30 fixed-seed samples at each corner (cmrr at tt). The transient benches run at gmin 1e-18 and the operating-point benches at ngspice's default of 1e-12 S, and every operating-point bench prints rst, which the rst rows hold low. The same run passes `signoff run signoff/core.toml` (DRC, LVS, the margin row on the drawn core, the missing deep n-well caught by LVS and the deleted deep n-well via caught by `make wellcheck`) and catches both planted faults of the channel, the DDA's swapped sense inputs (startup) and the inverters' channel length typed short (gain). The core configuration ends SIGNOFF PASS. The channel's run failed one row, the re-fires of drift_end over mismatch (sample 6 at ff_hot fired at 131.2 ms, 21 ms after its common mode left the window as the supply stopped); that row is now in `signoff/pending`, which also lists the two items whose reason starts with 'tool:', which own checks stand in for, the crossings, which run outside CI, the CI time, and the stretch rows of power, which gate nothing.
 
 | Row | Limit | Result | Bench | Corner |
 |---|---|---|---|---|
